@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and hand
+calculation against the specification. Each case below is one that the plan,
+as first written, would have failed. The fix column says what the circuit or
+the benches do about it now, and the last column names the run that shows it.
+Severity is serious where a specification row fails outright, moderate where
+the margin goes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - At tt and 3 dBm, main devices idling at 14 mA a side swing only half their
+       current and barely compress (under 0.1 dB), so DS cannot buy back the
+       0.3 dB that the ds_benefit row asks for.
+     - serious
+     - The main idle is chosen from a DC gm sweep at tt with dsen low, so that
+       the main devices alone compress 0.6 to 1.0 dB at 3 dBm.
+     - compress at tt (comp_off_db); ds_benefit row
+   * - 2
+     - Auxiliaries at 0.3 mA in 48 um sit in moderate inversion. They add little
+       at the crest, and their small-signal gm3 pulls OIP3 under 15 dBm.
+     - serious
+     - Auxiliary idle near 60 uA a side at an inversion coefficient near 0.1,
+       sized from its describing function at the 3 dBm gate swing.
+     - compress at every corner (comp_db, ds_gain_db); oip3 row once the model
+       is built
+   * - 3
+     - At ss the constant-gm current falls to about 0.6 times, so the main swings
+       harder while the auxiliary's swing over n Vt grows. The tt balance turns
+       into expansion at ss and ff.
+     - serious
+     - vbias_main takes a current held within 15% over corners, and aux_bias
+       gives the auxiliaries a temperature law of their own.
+     - compress at ss, ss_hot and ff
+   * - 4
+     - One small-drive reference for both modes reads the gain lost by grounding
+       the auxiliaries as compression, and a one-step drive lands short of
+       3 dBm and reads compression low.
+     - serious
+     - Each mode is measured against its own small-drive gain, and a secant
+       search holds the output to 3 +- 0.05 dBm, failing after five
+       transients. pout_dbm and pout_off_dbm are printed.
+     - tests/test_search.py (compressive curves in both orders, a search that
+       cannot converge); compress prints both output powers
+   * - 5
+     - A command bench simulates only the cells that it lists, and an .include
+       of a leaf in the top cell would hide an extracted netlist, so the
+       extracted core would never be judged.
+     - serious
+     - The command bench lists every leaf cell, and cells/molpad.spice holds no
+       .include. The layout key comes with the drawn core.
+     - signoff run of signoff/molpad.toml
+   * - 6
+     - One instance per unit finger and long ramps with the tone running push CI
+       past hours.
+     - serious
+     - One device per gain segment with ng set to its unit count, RF
+       transients of at most 16 ns, and the power-up tone starting after the
+       ramps. .ci/run prints the time of each configuration.
+     - .ci/run timing lines
+   * - 7
+     - The balun secondary and the load float at DC, so every operating point
+       is singular.
+     - serious
+     - The secondary's centre tap is on vss inside output_balun.
+     - sparams and steps converge from their operating point
+   * - 8
+     - A 160 um hv cascode needs close to 1 V of overdrive at the crest and
+       pushes the main device into triode.
+     - moderate
+     - 320 um by 0.45 um cascode, vcas2 near 1.6 V.
+     - compress prints main_vd_min_v at every corner
+   * - 9
+     - The first gain budget used a loaded Q of 5 and a lossless balun, which
+       overstates the gain and understates detuning.
+     - moderate
+     - Loaded Q of 3.5, one balun design (6.1 nH, 5.1 nH, k 0.8, Q 10) for
+       both the gain budget and the DS swing.
+     - sparams gain_db at every corner
+   * - 10
+     - A DC gm sweep cannot see the loss at the cascode source at 2.44 GHz, which
+       would use up the model's 0.25 dB agreement.
+     - moderate
+     - The model takes its small-signal gain from an AC run at the same corner.
+     - model_agreement row, once the model is built
+   * - 11
+     - At ff the hv drain and an off gain-stage cascode come close to their
+       ratings at 3 dBm.
+     - moderate
+     - The balun ratio keeps the drain swing near 0.5 V. compress prints the
+       peak voltage of each device class.
+     - compress at ff (hv_drain_peak_v, gain_cascode_vdg_peak_v)
+   * - 12
+     - A failed operating point falls back to a transient and can leave the
+       bias off or half on, while ratios and K still look fine.
+     - moderate
+     - Every deck that starts from an operating point checks both supply
+       currents against 50 to 150% of budget and prints no figure outside it.
+     - sparams, steps and compress supply checks
+   * - 13
+     - Power-up was shown only with a fast supply edge, whose displacement
+       current through the bias lines can start the beta multiplier by itself,
+       so a dead start-up branch would pass. With a 10 ms regulator ramp the
+       kick is about 20 pA and the bias can stay off at -40 C.
+     - serious
+     - powerup adds a 10 ms vdd ramp with no tone at every corner, and prints
+       no figure unless both supply currents then reach their values after
+       the fast ramps.
+     - powerup at every corner (startup and function rows)
