@@ -1,4 +1,4 @@
-molpad power-up: supplies ramp from zero in both orders, then a 2.44 GHz tone; and a 10 ms vdd ramp
+molpad power-up: supplies ramp from zero in both orders, then a 2.44 GHz tone; a 10 ms vdd ramp; and a start from the zero-current state
 .include ../cells/molpad.spice
 .include fixture.spice
 .param code=7
@@ -15,8 +15,17 @@ molpad power-up: supplies ramp from zero in both orders, then a 2.44 GHz tone; a
 .csparam tone_start={ttone}
 .csparam emf_volts={emf}
 
-vvdd vdd 0 pwl(0 0 {tvdd} 0 {tvdd+rvdd} {vdd})
-vvdd2 vdd2 0 pwl(0 0 {tvdd2} 0 {tvdd2+rvdd2} {vdd2})
+* Zero-current state. With hold=1 both supplies stand at their values from t=0
+* and the bias core's gate lines start at the state in which no device of the
+* beta multiplier conducts, so only the start-up branch can bring it up. With
+* hold=0 the lines start at zero like every other node of a uic run.
+.param hold=0
+.param thold=20u
+.csparam hold_end={thold}
+.ic v(xdut.xbias.core_p)={hold*vdd} v(xdut.xbias.core_n)=0 v(xdut.xbias.ref_p)={hold*vdd}
+
+vvdd vdd 0 pwl(0 {hold*vdd} {tvdd} {hold*vdd} {tvdd+rvdd} {vdd})
+vvdd2 vdd2 0 pwl(0 {hold*vdd2} {tvdd2} {hold*vdd2} {tvdd2+rvdd2} {vdd2})
 vsrcp srcp 0 dc 0 sin(0 {emf/2} 2.44e9 {ttone} 0 0)
 vsrcn srcn 0 dc 0 sin(0 {emf/2} 2.44e9 {ttone} 0 180)
 rsrcp srcp inp 50
@@ -28,7 +37,7 @@ xdut inp inn outp outn g1 g2 g3 g4 g5 g6 g7 dsen vdd vdd2 0 molpad
 set wr_singlescale
 save v(outp) v(outn) i(vvdd) i(vvdd2)
 let stop = tone_start + 12n
-echo "$&ramp_end $&tone_start $&emf_volts" > powerup_times.txt
+echo "$&ramp_end $&tone_start $&emf_volts $&hold_end" > powerup_times.txt
 * vdd first, then vdd2 first
 alterparam tvdd=0.1u
 alterparam tvdd2=1.6u
@@ -51,11 +60,22 @@ alterparam tvdd=2u
 alterparam rvdd=10m
 alterparam tvdd2=0.1u
 alterparam tquiet=1m
+alterparam emf=0
 reset
 tran 10u 11m uic
 let vout = v(outp)-v(outn)
 let idd = -i(vvdd)
 let idd2 = -i(vvdd2)
 wrdata powerup_slow.txt vout idd idd2
+* supplies standing from t=0, bias core held at zero current, no tone
+alterparam tvdd=0.1u
+alterparam rvdd=1u
+alterparam hold=1
+reset
+tran 10n $&hold_end uic
+let vout = v(outp)-v(outn)
+let idd = -i(vvdd)
+let idd2 = -i(vvdd2)
+wrdata powerup_held.txt vout idd idd2
 .endc
 .end

@@ -9,9 +9,10 @@ xinvn dsenb dsen vss vss sg13_lv_nmos w=0.5u l=0.13u
 * With dsen low the series switch opens, so the iaux mirror saturates at vdd and
 * draws nothing, and the clamp grounds the replica and with it vaux.
 xswitch iaux dsen rep vss sg13_lv_nmos w=2u l=0.13u
-* 78 um at 10 uA gives 23 uA in each 100 um auxiliary, because the auxiliaries
-* sit at 0.75 V drain against 0.34 V here and DIBL raises their density 1.7 times
-xreplica rep rep vss vss sg13_lv_nmos w=78u l=0.13u ng=39
+* 32 um at 10 uA gives 52 uA in each 100 um auxiliary (inversion coefficient
+* about 0.1), because the auxiliaries sit at 0.75 V drain against 0.37 V here
+* and DIBL raises their density about 1.7 times
+xreplica rep rep vss vss sg13_lv_nmos w=32u l=0.13u ng=16
 xclamp rep dsenb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * feed and decoupling, 10 kohm and 2.4 pF

@@ -6,9 +6,9 @@
 xmainp sp gmp vss vss sg13_lv_nmos w=60u l=0.13u ng=30
 xmainn sn gmn vss vss sg13_lv_nmos w=60u l=0.13u ng=30
 
-* auxiliary devices, 23 uA idle
+* auxiliary devices, 52 uA idle
 * 100 um keeps them exponential up to the crest at an inversion
-* coefficient near 0.05, so their bias-point gm3 stays small
+* coefficient near 0.1, so their bias-point gm3 stays small
 xauxp sp gap vss vss sg13_lv_nmos w=100u l=0.13u ng=50
 xauxn sn gan vss vss sg13_lv_nmos w=100u l=0.13u ng=50
 
@@ -18,7 +18,7 @@ xcasp dp vcas2 sp vss sg13_hv_nmos w=320u l=0.45u ng=32
 xcasn dn vcas2 sn vss sg13_hv_nmos w=320u l=0.45u ng=32
 
 * gate coupling, 1.95 pF each
-* Main and auxiliary gates sit about 0.45 V apart, so each has its own capacitor.
+* Main and auxiliary gates sit about 0.43 V apart, so each has its own capacitor.
 xcmainp n1p gmp cap_cmim w=36u l=36u
 xcmainn n1n gmn cap_cmim w=36u l=36u
 xcauxp n1p gap cap_cmim w=36u l=36u

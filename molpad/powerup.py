@@ -28,17 +28,29 @@ def settle_time(time, current, ramp_end, quiet_end):
     return float(time[last + 1] - ramp_end), final
 
 
+def settle_from_zero(time, current, final, end):
+    """Time after which the current stays within 2% of final, and whether it got there by end."""
+    outside = np.abs(current - final) > SETTLE_BAND * final
+    if not np.any(outside):
+        return 0.0, True
+    last = np.flatnonzero(outside)[-1]
+    if last == len(time) - 1:
+        return float(end), False
+    return float(time[last + 1]), True
+
+
 def main(folder):
     folder = Path(folder)
     times = np.loadtxt(folder / "powerup_times.txt", ndmin=1)
-    if times.size != 3:
-        raise measure.MeasureError("powerup_times.txt must hold ramp end, tone start and EMF")
-    ramp_end, tone_start, emf = times
+    if times.size != 4:
+        raise measure.MeasureError("powerup_times.txt must hold ramp end, tone start, EMF and hold end")
+    ramp_end, tone_start, emf, hold_end = times
 
     slow = measure.read_columns(folder / "powerup_slow.txt", 4)
     slow_idd, slow_idd2 = slow[2][-1], slow[3][-1]
+    held_time, _, held_idd, held_idd2 = measure.read_columns(folder / "powerup_held.txt", 4)
 
-    figures, healthy = [], True
+    settles, gains, healthy = [], [], True
     for order in ("vdd_first", "vdd2_first"):
         time, vout, idd, idd2 = measure.read_columns(folder / f"powerup_{order}.txt", 4)
         settle_vdd, final_idd = settle_time(time, idd, ramp_end, tone_start)
@@ -53,14 +65,28 @@ def main(folder):
             if abs(reached - final) > SETTLE_BAND * final:
                 print(f"slow ramp: {name} current {reached * 1e3:.3f} mA never reached {final * 1e3:.3f} mA")
                 healthy = False
+        settles.append(max(settle_vdd, settle_vdd2))
         tone = measure.amplitude(time, vout, FREQ, PERIODS)
-        figures.append((max(settle_vdd, settle_vdd2) * 1e6, measure.gain_db(tone, emf)))
+        gains.append(measure.gain_db(tone, emf))
+
+    # From the zero-current state the supplies stand from t=0, so settling counts
+    # from there, against the currents that the ramped runs settled to.
+    held = []
+    for current, final, name in ((held_idd, final_idd, "vdd"), (held_idd2, final_idd2, "vdd2")):
+        settle, reached = settle_from_zero(held_time, current, final, hold_end)
+        if not reached:
+            print(f"zero-current start: the {name} current is not within 2% of {final * 1e3:.3f} mA "
+                  f"by {hold_end * 1e6:.1f} us, so settle_us is a lower bound")
+        held.append(settle)
+    print(f"zero-current start: settled after {max(held) * 1e6:.3f} us")
+    settles.append(max(held))
 
     if not healthy:
         print("the bias is not at its operating point, so no figures")
         return 0
-    for settle_us, gain in figures:
-        print(f"settle_us = {settle_us:.4f}")
+    for settle in settles:
+        print(f"settle_us = {settle * 1e6:.4f}")
+    for gain in gains:
         print(f"gain_db = {gain:.4f}")
     return 0
 
