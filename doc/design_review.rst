@@ -6,7 +6,7 @@ calculation against the specification. Each case below is one that the plan,
 as first written, would have failed. The fix column says what the circuit or
 the benches do about it now, and the last column names the run that shows it.
 Severity is serious where a specification row fails outright, moderate where
-the margin goes.
+the margin goes. Case 13 came from a second reading of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -22,15 +22,16 @@ the margin goes.
        current and barely compress (under 0.1 dB), so DS cannot buy back the
        0.3 dB that the ds_benefit row asks for.
      - serious
-     - The main idle is chosen from a DC gm sweep at tt with dsen low, so that
-       the main devices alone compress 0.6 to 1.0 dB at 3 dBm.
+     - The main idle is 5.8 mA a side at a gate bias of 0.79 V, where the tt
+       DC gm sweep with dsen low gives 32 mS against 49 mS at 1.1 V. The mains alone compress 0.39 dB there, less than the plan's
+       0.6 dB, and DS still recovers 0.36 dB.
      - compress at tt (comp_off_db); ds_benefit row
    * - 2
      - Auxiliaries at 0.3 mA in 48 um sit in moderate inversion. They add little
        at the crest, and their small-signal gm3 pulls OIP3 under 15 dBm.
      - serious
-     - Auxiliary idle near 60 uA a side at an inversion coefficient near 0.1,
-       sized from its describing function at the 3 dBm gate swing.
+     - Auxiliaries of 100 um by 0.13 um at 52 uA a side at tt, an inversion
+       coefficient of 0.096 from the gm/Id of the tt DC sweep.
      - compress at every corner (comp_db, ds_gain_db); oip3 row once the model
        is built
    * - 3
@@ -38,8 +39,11 @@ the margin goes.
        harder while the auxiliary's swing over n Vt grows. The tt balance turns
        into expansion at ss and ff.
      - serious
-     - vbias_main takes a current held within 15% over corners, and aux_bias
-       gives the auxiliaries a temperature law of their own.
+     - vbias_main comes from a threshold-over-resistor reference, which holds
+       the main idle at 5.1 to 6.4 mA against 5.8 mA at tt. iaux follows the
+       constant-gm current (6.2 to 11.2 uA over the corners) and has no
+       temperature law of its own, because compress at ss shows 0.08 dB of
+       expansion and not the 1.8 dB foreseen, and no corner exceeds 0.09 dB.
      - compress at ss, ss_hot and ff
    * - 4
      - One small-drive reference for both modes reads the gain lost by grounding
@@ -77,7 +81,9 @@ the margin goes.
      - A 160 um hv cascode needs close to 1 V of overdrive at the crest and
        pushes the main device into triode.
      - moderate
-     - 320 um by 0.45 um cascode, vcas2 near 1.6 V.
+     - 320 um by 0.45 um cascode. vcas2 sits at 1.84 V at tt and not the
+       planned 1.6 V, which left the main drain at 0.38 V at the crest. The
+       main drain now keeps at least 0.50 V at the crest at every corner.
      - compress prints main_vd_min_v at every corner
    * - 9
      - The first gain budget used a loaded Q of 5 and a lossless balun, which
@@ -112,7 +118,10 @@ the margin goes.
        so a dead start-up branch would pass. With a 10 ms regulator ramp the
        kick is about 20 pA and the bias can stay off at -40 C.
      - serious
-     - powerup adds a 10 ms vdd ramp with no tone at every corner, and prints
+     - powerup adds a 10 ms vdd ramp with no tone at every corner and prints
        no figure unless both supply currents then reach their values after
-       the fast ramps.
-     - powerup at every corner (startup and function rows)
+       the fast ramps. The slow ramp alone still started a core without its
+       injector, so powerup also starts from the zero-current state with the
+       supplies standing, and its settling counts in the start-up row.
+     - powerup at every corner (startup and function rows); the planted fault
+       that removes the injector (16.4 us at ss against 10 us)
