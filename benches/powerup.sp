@@ -68,8 +68,6 @@ let idd = -i(vvdd)
 let idd2 = -i(vvdd2)
 wrdata powerup_slow.txt vout idd idd2
 * supplies standing from t=0, bias core held at zero current, no tone
-alterparam tvdd=0.1u
-alterparam rvdd=1u
 alterparam hold=1
 reset
 tran 10n $&hold_end uic

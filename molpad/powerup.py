@@ -14,15 +14,20 @@ PERIODS = 8
 SETTLE_BAND = 0.02
 
 
+def last_outside(current, final, window):
+    """Index of the last sample in window that lies outside 2% of final, or None."""
+    outside = window & (np.abs(current - final) > SETTLE_BAND * final)
+    return np.flatnonzero(outside)[-1] if np.any(outside) else None
+
+
 def settle_time(time, current, ramp_end, quiet_end):
     """Last time after the ramp that the current lies outside 2% of its value at quiet_end."""
     final = measure.mean(time[time <= quiet_end], current[time <= quiet_end], 0.5e-6)
     if not final > 0:
         raise measure.MeasureError(f"the supply current ends at {final!r} A")
-    outside = (time > ramp_end) & (time <= quiet_end) & (np.abs(current - final) > SETTLE_BAND * final)
-    if not np.any(outside):
+    last = last_outside(current, final, (time > ramp_end) & (time <= quiet_end))
+    if last is None:
         return 0.0, final
-    last = np.flatnonzero(outside)[-1]
     if time[last] > quiet_end - 1e-6:
         raise measure.MeasureError("the current is still moving at the end of the quiet time")
     return float(time[last + 1] - ramp_end), final
@@ -30,10 +35,9 @@ def settle_time(time, current, ramp_end, quiet_end):
 
 def settle_from_zero(time, current, final, end):
     """Time after which the current stays within 2% of final, and whether it got there by end."""
-    outside = np.abs(current - final) > SETTLE_BAND * final
-    if not np.any(outside):
+    last = last_outside(current, final, np.ones(len(time), dtype=bool))
+    if last is None:
         return 0.0, True
-    last = np.flatnonzero(outside)[-1]
     if last == len(time) - 1:
         return float(end), False
     return float(time[last + 1]), True
