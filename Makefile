@@ -15,8 +15,21 @@ sim:
 compress:
 	signoff sim $(CONFIG) compress --corner $(CORNER)
 
+# Mismatch at tt, then the same bench with no mismatch on the drawn core and on
+# the schematic, so that what the layout alone costs shows apart.
 mc:
-	signoff sim $(CONFIG) steps --corner tt --samples $(SAMPLES)
+	@mkdir -p results build
+	signoff sim $(CONFIG) steps --corner tt --samples $(SAMPLES) --out build/mc > build/mc.txt
+	signoff sim $(CONFIG) steps --corner tt --samples 0 --schematic --out build/mc_schematic > build/mc_schematic.txt
+	@{ echo "# Mismatch run of the gain steps and the balance"; echo; \
+	  echo "Written by make mc at commit $$(git describe --always --dirty) with these commands:"; echo; \
+	  echo "    signoff sim $(CONFIG) steps --corner tt --samples $(SAMPLES)"; \
+	  echo "    signoff sim $(CONFIG) steps --corner tt --samples 0 --schematic"; echo; \
+	  echo "Drawn core where there is one, with $(SAMPLES) mismatch samples:"; echo; \
+	  echo '```'; cat build/mc.txt; echo '```'; echo; \
+	  echo "Schematic, no mismatch:"; echo; \
+	  echo '```'; cat build/mc_schematic.txt; echo '```'; } > results/mc.md
+	@cat results/mc.md
 
 test: pytest signoff pending
 

@@ -28,7 +28,7 @@ if (idd_ma > 0.5*idd_budget_ma) & (idd_ma < 1.5*idd_budget_ma) & (idd2_ma > 0.5*
   end
   let bal = v(xdut.dp)/v(xdut.dn)
   let balance_db = db(bal)
-  let balance_deg = 180 - abs(ph(bal))*180/pi
+  let balance_deg = ph(-1*bal)*180/pi
   let step1_db = $gain1 - $gain0
   let step2_db = $gain2 - $gain1
   let step3_db = $gain3 - $gain2
