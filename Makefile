@@ -4,8 +4,11 @@ SAMPLES ?= 30
 CONFIG := signoff/molpad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+CROSSINGS := ff_hot_low,ff_hot_high,ss_bcs,ff_wcs
+STRESS_SWEEP := signoff sim benches/crossings.toml stress --corner ff,ff_hot_high -j 2 --out build/stress/sweep
+STRESS_START := signoff sim benches/crossings.toml stress --corner tt,ss,ss_hot,ff_hot_low,ss_bcs,ff_wcs --at sweep=0 -j 2 --out build/stress/start
 
-.PHONY: sim compress mc test pytest signoff pending twotone layout lvs pex gmsweep model datasheet
+.PHONY: sim compress mc crossings stress test pytest signoff pending twotone layout lvs pex gmsweep model datasheet
 
 # S-parameters and gain at one code, then power at 3 dBm out
 sim:
@@ -17,6 +20,19 @@ compress:
 
 mc:
 	signoff sim $(CONFIG) steps --corner tt --samples $(SAMPLES)
+
+# Shortest benches at the crossings of the ranges, outside CI
+crossings:
+	signoff sim benches/crossings.toml sparams --corner $(CROSSINGS) -j 2 --out build/crossings/sparams
+	signoff sim benches/crossings.toml compress --corner $(CROSSINGS) -j 2 --out build/crossings/compress
+	signoff sim benches/crossings.toml powerup --corner $(CROSSINGS) -j 2 --out build/crossings/powerup
+
+stress:
+	rm -rf build/stress
+	$(STRESS_SWEEP)
+	$(STRESS_START)
+	$(PYTHON) -m molpad.stress_report build/stress/sweep build/stress/start --output results/stress.md \
+	  --command "$(STRESS_SWEEP)" --command "$(STRESS_START)"
 
 test: pytest signoff pending
 

@@ -57,9 +57,12 @@ def summarise(results):
 class Transient:
     """One ngspice transient of the whole circuit at the corner signoff sets."""
 
+    deck = "compress_tran.sp"
+    columns = 11
+
     def __init__(self, folder, environment):
         self.folder = Path(folder)
-        self.template = Template((ROOT / "benches" / "compress_tran.sp").read_text())
+        self.template = Template((ROOT / "benches" / self.deck).read_text())
         self.fixed = {
             "header": environment["SIGNOFF_HEADER"],
             "netlist": environment["SIGNOFF_NETLIST"],
@@ -71,11 +74,16 @@ class Transient:
         self.count = 0
 
     def __call__(self, mode, emf):
+        columns, idd, idd2 = self.simulate(mode, dsen=MODES[mode], emf=f"{emf:.6g}")
+        return figures(columns, emf, self.vdd, self.vdd2) | {"idd_op_ma": idd, "idd2_op_ma": idd2}
+
+    def simulate(self, label, **values):
+        """Run the deck once with these values filled in; returns its columns and both operating currents in mA."""
         self.count += 1
-        name = f"tran{self.count:02d}_{mode}"
+        name = f"tran{self.count:02d}_{label}"
         deck = self.folder / f"{name}.sp"
         data = self.folder / f"{name}.txt"
-        deck.write_text(self.template.substitute(self.fixed, dsen=MODES[mode], emf=f"{emf:.6g}", data=data.name))
+        deck.write_text(self.template.substitute(self.fixed, data=data.name, **values))
         log = self.folder / f"{name}.log"
         with open(log, "w") as output:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output, stderr=subprocess.STDOUT)
@@ -83,9 +91,11 @@ class Transient:
         if done.returncode != 0 or "Transient op" in text or any(word in text for word in ("Error", "error:", "Timestep too small")):
             raise RuntimeError(f"ngspice failed or fell back to a transient operating point; see {log}")
         idd, idd2 = operating_currents(text)
+        self.check(idd, idd2)
+        return measure.read_columns(data, self.columns), idd, idd2
+
+    def check(self, idd, idd2):
         check_budget(idd, idd2)
-        columns = measure.read_columns(data, 11)
-        return figures(columns, emf, self.vdd, self.vdd2) | {"idd_op_ma": idd, "idd2_op_ma": idd2}
 
 
 def operating_currents(text):
