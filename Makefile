@@ -23,9 +23,12 @@ mc:
 
 # Shortest benches at the crossings of the ranges, outside CI
 crossings:
-	signoff sim benches/crossings.toml sparams --corner $(CROSSINGS) -j 2 --out build/crossings/sparams
-	signoff sim benches/crossings.toml compress --corner $(CROSSINGS) -j 2 --out build/crossings/compress
-	signoff sim benches/crossings.toml powerup --corner $(CROSSINGS) -j 2 --out build/crossings/powerup
+	@status=0; \
+	for bench in sparams compress powerup; do \
+	  echo "signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 2 --out build/crossings/$$bench"; \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 2 --out build/crossings/$$bench || status=1; \
+	done; \
+	exit $$status
 
 stress:
 	rm -rf build/stress

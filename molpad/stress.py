@@ -31,9 +31,9 @@ HV_RATING = 3.3
 
 # device classes (key, title, block, model, instance prefixes, rating)
 CLASSES = (
-    ("output_lv", "output main and auxiliary", "output_stage", "sg13_lv_nmos", ("x",), LV_RATING),
-    ("output_hv", "output cascodes", "output_stage", "sg13_hv_nmos", ("x",), HV_RATING),
-    ("gain_lv", "gain-stage fingers and cascodes", "gain_stage", "sg13_lv_nmos", ("xfinger", "xtank", "xdump"), LV_RATING),
+    ("output_lv", "Output main and auxiliary", "output_stage", "sg13_lv_nmos", ("x",), LV_RATING),
+    ("output_hv", "Output cascodes", "output_stage", "sg13_hv_nmos", ("x",), HV_RATING),
+    ("gain_lv", "Gain-stage fingers and cascodes", "gain_stage", "sg13_lv_nmos", ("xfinger", "xtank", "xdump"), LV_RATING),
 )
 
 # top instance as the stress deck places it
@@ -183,6 +183,16 @@ def reaches(points, x_key, y_of, limit):
             share = (limit - low) / (high - low)
             return before[x_key] + share * (after[x_key] - before[x_key])
     return None
+
+
+def peak_at(points, key, power):
+    """A class's peak at an output power, by straight lines between the sweep's points."""
+    powers = [point["pout_dbm"] for point in points]
+    if not min(powers) <= power <= max(powers):
+        raise measure.MeasureError(f"{power:.2f} dBm lies outside the sweep")
+    ordered = sorted(points, key=lambda point: point["pout_dbm"])
+    return float(np.interp(power, [point["pout_dbm"] for point in ordered],
+                           [point["peaks"][key]["volts"] for point in ordered]))
 
 
 class Stress(compress.Transient):

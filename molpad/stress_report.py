@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from molpad.bench import ROOT
-from molpad.stress import CLASSES, START_DBM
+from molpad.stress import CLASSES, peak_at
 
 SWEPT = ("ff", "ff_hot_high")
 CORNERS = ("tt", "ss", "ss_hot", "ff", "ff_hot_low", "ff_hot_high", "ss_bcs", "ff_wcs")
@@ -92,19 +92,19 @@ def render(found, commands, commit):
         out.append(f"| {name} | {model} in {block} | {rating} |")
 
     out += ["", "## Summary", ""]
-    out += ["| Corner | 1 dB compression (dBm) | First rating reached at (dBm) | Class | Largest crest factor at 3 dBm (dB) |",
-            "|---|---|---|---|---|"]
+    out += ["| Corner | 1 dB compression (dBm) | " + " | ".join(f"{title(key)} at rating (dBm)" for key in keys)
+            + " | Largest crest factor at 3 dBm (dB) |", "|" + "---|" * (3 + len(keys))]
     for corner in SWEPT:
         result = found[corner]
-        if result["over_at_start"]:
-            first, group, crest = "below 3 dBm", ", ".join(title(key) for key in result["over_at_start"]), "none"
-        else:
-            first = dbm(result["first_rating_dbm"])
-            group = title(result["first_rating_class"]) if result["first_rating_class"] else ""
-            crest = dbm(result["crest_db"], "no limit found")
-        out.append(f"| {corner} | {dbm(result['p1db_dbm'])} | {first} | {group} | {crest} |")
+        cells = [corner, dbm(result["p1db_dbm"])]
+        for key in keys:
+            over = key in result["over_at_start"]
+            cells.append("below 3" if over else dbm(result["rating_dbm"][key]))
+        cells.append("none" if result["over_at_start"] else dbm(result["crest_db"], "no limit found"))
+        out.append("| " + " | ".join(cells) + " |")
     out += ["", "The crest factor is the distance from 3 dBm to the single-tone power at which the first device "
-            "reaches its rating, because the peaks follow the envelope. The two-tone rows below test that reading.", ""]
+            "reaches its rating, because the peaks follow the envelope. The two-tone table tests that reading "
+            "against the single tone at the same envelope power.", ""]
 
     for corner in SWEPT:
         result = found[corner]
@@ -114,16 +114,19 @@ def render(found, commands, commit):
         out += sweep_table(result)
         out.append("")
 
-    out += ["## Two tones of 0 dBm each", "", "2.42 and 2.46 GHz, 3 dB crest factor.", ""]
-    out += ["| Corner | Tones (dBm) | Peak envelope power (dBm) | " + " | ".join(f"{title(key)} (V) | Set by" for key in keys) + " |",
-            "|" + "---|" * (3 + 2 * len(keys))]
+    out += ["## Two tones of 0 dBm each", "",
+            "2.42 and 2.46 GHz, a 3 dB crest factor. Each peak is followed by the single tone's at the same "
+            "envelope power, from the sweep.", ""]
+    out += ["| Corner | Tones (dBm) | Peak envelope power (dBm) | " + " | ".join(f"{title(key)} (V) | Single tone (V) | Set by" for key in keys) + " |",
+            "|" + "---|" * (3 + 3 * len(keys))]
     for corner in SWEPT:
-        two = found[corner]["two_tone"]
+        result = found[corner]
+        two = result["two_tone"]
         cells = [corner, f"{two['low_dbm']:.2f}, {two['high_dbm']:.2f}", f"{two['pep_dbm']:.2f}"]
         for key in keys:
-            cells += [volts(two["peaks"][key]), where(two["peaks"][key])]
+            single = peak_at(result["points"], key, two["pep_dbm"])
+            cells += [volts(two["peaks"][key]), f"{single:.3f}", where(two["peaks"][key])]
         out.append("| " + " | ".join(cells) + " |")
-
     out += ["", "## Single tone at 3 dBm, every corner", ""]
     out += ["| Corner | Output (dBm) | " + " | ".join(f"{title(key)} (V) | Set by" for key in keys) + " | Within rating |",
             "|" + "---|" * (3 + 2 * len(keys))]

@@ -120,6 +120,13 @@ def test_reaches_interpolates_between_points_in_any_order():
     assert stress.reaches(points, "x", lambda point: point["y"], 3.3) == pytest.approx(4.5)
 
 
+def test_peak_at_an_envelope_power_between_points():
+    points = [{"pout_dbm": 7.0, "peaks": peaks(1.0, 3.6, 1.6)}, {"pout_dbm": 5.0, "peaks": peaks(1.0, 3.4, 1.5)}]
+    assert stress.peak_at(points, "output_hv", 6.5) == pytest.approx(3.55)
+    with pytest.raises(measure.MeasureError):
+        stress.peak_at(points, "output_hv", 7.5)
+
+
 def test_reaches_gives_none_when_over_at_the_start_or_never_reached():
     points = [{"x": 3.0, "y": 3.35}, {"x": 4.0, "y": 3.5}]
     assert stress.reaches(points, "x", lambda point: point["y"], 3.3) is None
@@ -195,9 +202,10 @@ def corner_result(corner, with_sweep):
     result = {"corner": corner, "sweep": with_sweep, "points": [point], "small_gain_db": 20.0, "vdd": 1.2,
               "vdd2": 2.5, "budgets_ma": [18.6, 12.1]}
     if with_sweep:
+        result["points"].append(point | {"pout_dbm": 7.0, "comp_db": 0.2, "peaks": peaks(1.0, 3.5, 1.6)})
         result |= {"p1db_dbm": 13.0, "first_rating_dbm": 4.2, "first_rating_class": "output_hv",
-                   "over_at_start": [], "crest_db": 1.2,
-                   "two_tone": {"low_dbm": 0.0, "high_dbm": 0.0, "pep_dbm": 6.02, "peaks": peaks(0.95, 3.4, 1.5)}}
+                   "rating_dbm": {"output_lv": None, "output_hv": 4.2, "gain_lv": 5.0}, "over_at_start": [], "crest_db": 1.2,
+                   "two_tone": {"low_dbm": 0.0, "high_dbm": 0.0, "pep_dbm": 5.0, "peaks": peaks(0.95, 3.4, 1.5)}}
     return result
 
 
@@ -218,6 +226,7 @@ def test_report_holds_every_corner_and_marks_a_peak_over_its_rating(tmp_path):
         assert f"| {corner} |" in text
     assert "3.400 (over)" in text
     assert "1.500 (over)" in text
+    assert "| 3.400 (over) | 3.350 |" in text
 
 
 def test_report_without_a_corner_fails(tmp_path):
