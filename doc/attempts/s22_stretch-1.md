@@ -102,7 +102,13 @@ code, so they should not move.
 
 ## Outcome
 
-Kept. The row is met at every corner on the schematic, so no further attempt was
-made. Once the core is drawn, its extracted drain capacitance replaces the 100 fF
-estimate and the primary cap_cmim must be retuned, because the ff and ss corners
-have only 0.8 dB of S22 margin.
+Not kept. The row is met at every corner on the schematic, but the device-stress
+sweep at the crossings then found the gain-stage tank past the 1.5 V rating of
+sg13_lv at 3 dBm: 1.543 V at ff_hot_high (ff, 85 C, 1.32 V and 2.75 V) and
+1.532 V at ff_wcs, against 1.485 V and 1.487 V with the balun as it was
+(`signoff sim benches/crossings.toml stress --corner ff_hot_high,ff_wcs --at sweep=0 -j 2`).
+The largest voltage is the tank node against the substrate, on the drain of the
+always-on tank cascode and on the drain-to-gate of the off ones. The tank node
+sits at vdd, so at 1.32 V it has only 0.18 V of swing left, and the 27% more
+drive that the back termination asks for takes it past. The balun went back to
+6.1 nH, 5.1 nH and 0.62 pF with no back termination.
