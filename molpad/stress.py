@@ -206,16 +206,6 @@ class Stress(compress.Transient):
         self.vectors = sorted({terminal for device in self.devices for terminal in device.terminals if terminal})
         self.columns = 2 + len(self.vectors)
 
-    def check(self, idd, idd2):
-        """Refuse a bias that is off or half on.
-
-        We leave out the benches' upper bound of 150%, because the constant-gm
-        gain-stage current passes it at ff_hot_high in normal operation.
-        """
-        for current, budget, name in zip((idd, idd2), budgets(), ("vdd", "vdd2")):
-            if not current > 0.5 * budget:
-                raise BiasError(f"{name} draws {current:.3f} mA, under 50% of its {budget} mA budget")
-
     def run(self, label, tones, stop):
         (emf_low, low), (emf_high, high) = tones
         columns, idd, idd2 = self.simulate(

@@ -145,9 +145,8 @@ def render(found, commands, commit):
         point = found[corner]["points"][0]
         out.append(f"| {corner} | {point['idd_op_ma']:.2f} | {point['idd2_op_ma']:.2f} |")
     budget = found[CORNERS[0]]["budgets_ma"]
-    out += ["", f"The benches' budgets are {budget[0]} mA on vdd and {budget[1]} mA on vdd2. This record refuses a "
-            "current under half its budget but applies no upper bound, because the constant-gm gain-stage current "
-            "at ff_hot_high lies above 150% of the tt budget in normal operation.", ""]
+    out += ["", f"The benches' budgets are {budget[0]} mA on vdd and {budget[1]} mA on vdd2, and every run "
+            "refuses a current outside 50 to 150% of its budget.", ""]
     return "\n".join(out)
 
 
