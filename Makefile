@@ -34,5 +34,19 @@ pending:
 	@echo "signoff/pending, what is not met yet:"
 	@cat signoff/pending
 
-twotone layout lvs pex gmsweep model datasheet:
+# output core in Magic, from an empty folder each time
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/output_stage.tcl > magic.log 2>&1
+	klayout -zz -rd gds=build/layout/output_stage.gds -rd png=build/layout/output_stage.png -r layout/plot.py
+	cp build/layout/output_stage.png doc/output_stage.png
+
+lvs: layout
+	signoff run signoff/output_stage.toml --only drc,lvs -j 2
+
+pex: layout
+	signoff extract signoff/output_stage.toml output_stage
+
+twotone gmsweep model datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1

@@ -16,10 +16,4 @@ xauxn sn gan vss vss sg13_lv_nmos w=100u l=0.13u ng=50
 * 320 um holds the overdrive near 0.4 V at the 13 mA crest
 xcasp dp vcas2 sp vss sg13_hv_nmos w=320u l=0.45u ng=32
 xcasn dn vcas2 sn vss sg13_hv_nmos w=320u l=0.45u ng=32
-
-* wire load estimates, 100 fF on drains and cascode sources, until drawn
-cw_sp sp vss 100f
-cw_sn sn vss 100f
-cw_dp dp vss 100f
-cw_dn dn vss 100f
 .ends output_stage
