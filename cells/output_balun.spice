@@ -11,9 +11,15 @@
 
 * primary, centre tap on vdd2
 lp1 dp p1 {lpri/(2*(1+khalf))}
-rp1 p1 vdd2 {rpri}
-lp2 vdd2 p2 {lpri/(2*(1+khalf))}
+rp1 p1 tap {rpri}
+lp2 tap p2 {lpri/(2*(1+khalf))}
 rp2 p2 dn {rpri}
+
+* centre-tap damping, 10 ohm
+* The common-gate cascodes, their drain-to-source capacitance and the small
+* common-mode inductance of the primary make a Colpitts loop near 10 GHz. This
+* resistor carries no differential current and lowers the drains by 0.12 V.
+xrtap tap vdd2 vss rsil w=20u l=27u
 
 * secondary, centre tap on vss for a DC path
 ls1 outp s1 {lsec/(2*(1+khalf))}
