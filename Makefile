@@ -8,7 +8,7 @@ CROSSINGS := ff_hot_low,ff_hot_high,ss_bcs,ff_wcs
 STRESS_SWEEP := signoff sim benches/crossings.toml stress --corner ff,ff_hot_high -j 2 --out build/stress/sweep
 STRESS_START := signoff sim benches/crossings.toml stress --corner tt,ss,ss_hot,ff_hot_low,ss_bcs,ff_wcs --at sweep=0 -j 2 --out build/stress/start
 
-.PHONY: sim compress mc crossings stress test pytest signoff pending twotone layout lvs pex gmsweep model datasheet
+.PHONY: sim compress mc crossings stress test pytest signoff pending twotone layout plots lvs pex gmsweep model datasheet
 
 # S-parameters and gain at one code, then power at 3 dBm out
 sim:
@@ -50,7 +50,7 @@ stress:
 	$(PYTHON) -m molpad.stress_report build/stress/sweep build/stress/start --output results/stress.md \
 	  --command "$(STRESS_SWEEP)" --command "$(STRESS_START)"
 
-test: pytest signoff pending
+test: pytest layout signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -71,8 +71,10 @@ layout:
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/output_stage.tcl > magic.log 2>&1
-	klayout -zz -rd gds=build/layout/output_stage.gds -rd png=build/layout/output_stage.png -r layout/plot.py
-	cp build/layout/output_stage.png doc/output_stage.png
+
+# picture of the drawn core for the docs
+plots: layout
+	klayout -zz -rd gds=build/layout/output_stage.gds -rd png=doc/output_stage.png -r layout/plot.py
 
 lvs: layout
 	signoff run signoff/output_stage.toml --only drc,lvs -j 2

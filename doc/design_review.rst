@@ -6,7 +6,10 @@ calculation against the specification. Each case below is one that the plan,
 as first written, would have failed. The fix column says what the circuit or
 the benches do about it now, and the last column names the run that shows it.
 Severity is serious where a specification row fails outright, moderate where
-the margin goes. Case 13 came from a second reading of the plan.
+the margin goes. Case 13 came from a second reading of the plan. Cases 14
+to 19 came from a review of the changed plan (the drawn core, the model and
+the stress records) after the first circuit met its rows on the schematic,
+with operating points, DC sweeps and transients of one side of the core.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +64,7 @@ the margin goes. Case 13 came from a second reading of the plan.
        extracted core would never be judged.
      - serious
      - The command bench lists every leaf cell, and cells/molpad.spice holds no
-       .include. The layout key comes with the drawn core.
+       .include. output_stage has its layout key in signoff/molpad.toml.
      - signoff run of signoff/molpad.toml
    * - 6
      - One instance per unit finger and long ramps with the tone running push CI
@@ -102,8 +105,9 @@ the margin goes. Case 13 came from a second reading of the plan.
      - At ff the hv drain and an off gain-stage cascode come close to their
        ratings at 3 dBm.
      - moderate
-     - The balun ratio keeps the drain swing near 0.5 V. compress prints the
-       peak voltage of each device class.
+     - The balun ratio keeps the drain swing near 0.5 V, and a 10 ohm
+       centre-tap resistor lowers the drains by 0.12 V (3.11 V at ff).
+       compress prints the peak voltage of each device class.
      - compress at ff (hv_drain_peak_v, gain_cascode_vdg_peak_v)
    * - 12
      - A failed operating point falls back to a transient and can leave the
@@ -125,3 +129,67 @@ the margin goes. Case 13 came from a second reading of the plan.
        supplies standing, and its settling counts in the start-up row.
      - powerup at every corner (startup and function rows); the planted fault
        that removes the injector (16.4 us at ss against 10 us)
+   * - 14
+     - Model at ss, code 7. Two tones through the DC-swept curve of the core
+       alone give a least intercept of 15.3 dBm against 17.7 dBm from the
+       transistors, and the same curve expands 0.26 dB at 3 dBm where the
+       transistors expand 0.08 dB. The gain stage's own compression and a
+       dynamic term of the core are missing, so the OIP3 row would rest on
+       model error and the agreement row on errors that cancel.
+     - serious
+     - Not built yet. The model will cover both stages, each swept at the
+       corner's own bias, and the missing dynamic term is to be found by
+       short transients that remove one mechanism at a time. The gain-stage
+       segment and one side of the drawn core stay sweepable at their
+       operating points for it.
+     - model bench at every corner (agree_db and oip3_dbm beside the exact
+       Fourier result), once built
+   * - 15
+     - The paper's Eq. (6) gives a third harmonic of gm3 A^3/48 for a cubic
+       whose true amplitude is gm3 A^3/24, and its knee expression is twice
+       the Fourier amplitude. Taking the compression as three times HD3 reads
+       0.41 dB of expansion at ss against 0.08 dB.
+     - serious
+     - Not built yet. One normalization in real amplitudes, with the
+       compression taken from each term's own fundamental.
+     - model tests against a numerical Fourier integral (a cubic, one knee,
+       an exponential device), once built
+   * - 16
+     - Two tones of amplitude a peak at 2a, so a knee at V adds IM3 from
+       a = V/2. IM3 taken as three times the single-tone HD3 misses it.
+     - serious
+     - Not built yet. IM3 comes from two tones passed through the same knee
+       set.
+     - model tests (a cubic, and one knee at a = 0.7 V), once built
+   * - 17
+     - At ff, and at ff with 85 C and high supplies, two tones of 0 dBm each
+       (a 3 dB crest factor) take the hv drain and an off gain-stage cascode
+       past their ratings.
+     - moderate
+     - make stress records the peak of each device class at ff and
+       ff_hot_high, single tones from 3 dBm to the 1 dB compression point
+       and two tones of 0 dBm each. At 3 dBm every peak is within its rating
+       at every corner and crossing. Two tones of 0 dBm each take the
+       gain-stage tank to 1.58 V, and the README gives the largest crest
+       factor at 3 dBm (0.29 dB, set by the gain stage on 1.32 V).
+     - make stress at ff and ff_hot_high, results/stress.md
+   * - 18
+     - A two-side gm imbalance row on a capacitance-only extraction cannot
+       tell a common-centroid core from an AABB slip, because ngspice has no
+       process gradient.
+     - moderate
+     - The core's own row is the differential-to-common-mode conversion at
+       2.44 GHz, which every capacitance difference between a p net and its
+       n twin moves. The finger order of each row is checked as
+       common-centroid with a dummy at each end by a test of the layout
+       script.
+     - mode_conversion row of signoff/output_stage.toml at tt, ss and ff;
+       tests/test_layout.py
+   * - 19
+     - The damping exponent beta of the paper's Eq. (7) has no source in any
+       simulation, and over 1.5 to 4 it moves the agreement figure by a
+       quarter of its limit.
+     - moderate
+     - Not built yet. Beta will be fitted at each corner to the Fourier third
+       harmonic of the same DC sweep, between V_1/2 and 2 V_1, and printed.
+     - model bench prints beta at every corner, once built

@@ -1,4 +1,4 @@
-# Generates doc/output_stage.png from the drawn core's GDS, run by make layout as
+# Generates doc/output_stage.png from the drawn core's GDS, run by make plots as
 # klayout -zz -rd gds=GDS -rd png=PNG -r layout/plot.py
 import os
 

@@ -9,71 +9,140 @@ in strong inversion at a low idle, and auxiliary devices in weak inversion
 restore the gm that the mains lose at the crest of the swing.
 
 ```
-              vdd (1.2 V)                                           vdd2 (2.5 V)
-                  |                                                      |
-inp,inn --> gain_stage ---- n1p,n1n ---> output_stage --- dp,dn ---> output_balun --> outp,outn
- 100 ohm        |    stage_tank (Q 10)      |       |             (Q 10, centre taps)  100 ohm
-                | g1..g7               vbias_main  vaux
-           vbias_gain                       |       |
-                +------ constant_gm_bias ---+   aux_bias <-- dsen
-                           |  vcas2 (from vdd2)     |
-                           +------- iaux -----------+
+          vdd (1.2 V)                                                        vdd2 (2.5 V)
+              |                                                                   |
+inp,inn --> gain_stage --n1p,n1n--> output_coupling --gates--> output_stage --dp,dn--> output_balun --> outp,outn
+ 100 ohm      |  stage_tank (Q 10)     |         |          (drawn core)        (Q 10, centre taps)    100 ohm
+              | g1..g7            vbias_main    vaux             | vcas2
+         vbias_gain                    |         |               |
+              +--- constant_gm_bias ---+     aux_bias <-- dsen   |
+                     |      |                    |               |
+                     |      +------ iaux --------+               |
+                     +---------------- vcas2 --------------------+
 ```
+
+The output stage is split in two cells. output_stage holds the main,
+auxiliary and hv cascode devices and is drawn in Magic (doc/output_stage.png).
+output_coupling holds the gate coupling capacitors, the gate feeds and the bias
+decoupling, and stays schematic with the other blocks.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from one
-`signoff run signoff/molpad.toml` of the committed sources. The bench and the
-corner are named in each row. The specification's corners are tt (1.2 V,
-2.5 V, 27 C), ss (1.08 V, 2.25 V, -40 C), ss_hot (1.08 V, 2.25 V, 85 C) and ff
-(1.32 V, 2.75 V, -40 C).
+Each figure comes from the netlist named in the Source column: the extracted
+core means the drawn output_stage with its extracted capacitance and every
+other block schematic with its estimated wire loads. The figures are from
+`signoff sim signoff/molpad.toml sparams steps compress powerup --corner
+tt,ss,ss_hot,ff,ff_hot_high --samples 0` on commit 0ad5142, the sigmas from
+`make mc` and the mode conversion from `signoff sim signoff/output_stage.toml
+mode_conversion`. doc/extraction.md sets each figure on the extracted core
+beside the schematic. The corners are the specification's tt (1.2 V, 2.5 V,
+27 C), ss (1.08 V, 2.25 V, -40 C), ss_hot (1.08 V, 2.25 V, 85 C) and ff
+(1.32 V, 2.75 V, -40 C), and a fifth, ff_hot_high (1.32 V, 2.75 V, 85 C, bcs
+passives), where the gain-stage current and the device voltages are highest.
 
-| Figure | Limit | tt | Worst corner | Bench |
-|---|---|---|---|---|
-| Gain at code 7 | at least 12 dB | 20.41 dB | 16.44 dB (ss_hot) | sparams |
-| Gain at code 0 | | 6.77 dB | 3.04 dB (ss_hot) | sparams |
-| Compression at 3 dBm, DS on | at most 0.6 dB | 0.026 dB | 0.084 dB (ss) | compress |
-| Compression at 3 dBm, auxiliaries grounded | | 0.387 dB | | compress |
-| DS benefit | at least 0.3 dB at tt | 0.361 dB | | compress |
-| Every gain step | 1.6 to 2.4 dB | 1.84 to 2.03 dB | 1.78 dB (ss_hot) | steps |
-| Largest step sigma, 30 samples | at most 0.1 dB | 0.018 dB (step 1) | | steps |
-| Rollett K, 0.5 to 8 GHz, codes 0 and 7 | above 1 | 1102 | 792 (ff) | sparams |
-| Power at 3 dBm, code 7 | at most 115 mW | 56.1 mW | | compress |
-| Gain of a tone after power-up | at least 12 dB | 20.18 dB | 15.95 dB (ss_hot) | powerup |
-| Bias settling after the supplies | at most 10 us | 0.60 us | 0.84 us (ss_hot) | powerup |
-| S22 at code 7 (stretch) | at most -10 dB | -4.45 dB | -3.32 dB (ff) | sparams |
-| OIP3 | at least 15 dBm | not built | | model |
+| Figure | Limit | tt | Worst corner | Bench | Source |
+|---|---|---|---|---|---|
+| Gain at code 7 | at least 12 dB | 19.72 dB | 15.60 dB (ss_hot) | sparams | extracted core |
+| Gain at code 0 | | 6.23 dB | 2.27 dB (ss_hot) | sparams | extracted core |
+| Compression at 3 dBm, DS on | at most 0.6 dB | 0.020 dB | 0.070 dB (ss) | compress | extracted core |
+| Compression at 3 dBm, auxiliaries grounded | | 0.363 dB | | compress | extracted core |
+| DS benefit | at least 0.3 dB at tt | 0.343 dB | | compress | extracted core |
+| Every gain step | 1.6 to 2.4 dB | 1.80 to 2.02 dB | 1.77 dB (ss_hot) | steps | extracted core |
+| Largest step sigma, 30 samples | at most 0.1 dB | 0.018 dB (step 1) | | steps | extracted core |
+| Balance at code 7, no mismatch | | 0.003 dB, -0.075 degrees | | steps | extracted core |
+| Balance sigma at code 7, 30 samples | | 0.015 dB, 0.098 degrees | | steps | extracted core |
+| Rollett K, 0.5 to 8 GHz, codes 0 and 7 | above 1 | 1969 | 1505 (ff_hot_high) | sparams | extracted core |
+| Power at 3 dBm, code 7 | at most 115 mW | 56.1 mW | | compress | extracted core |
+| Gain of a tone after power-up | at least 12 dB | 19.43 dB | 15.08 dB (ss_hot) | powerup | extracted core |
+| Bias settling after the supplies | at most 10 us | 0.59 us | 0.84 us (ss_hot) | powerup | extracted core |
+| S22 at code 7 (stretch) | at most -10 dB | -3.72 dB | -2.74 dB (ff_hot_high) | sparams | extracted core |
+| Core mode conversion at 2.44 GHz | at most 0.3% | 0.116% | 0.116% (ss) | mode_conversion | extracted core |
+| OIP3 | at least 15 dBm | not built | | model | |
 
 Compression is the magnitude of the gain change from each mode's own
-small-drive gain to 3 dBm delivered, so the tt, ss and ff figures are in
-fact slight expansions. What is not met or not built yet is listed in
-signoff/pending, with its reason.
+small-drive gain to 3 dBm delivered, so the tt, ss and ff figures are in fact
+slight expansions. S22 is a stretch row and is not met. Three recorded
+attempts (doc/attempts) reached -10 dB only with a back termination that takes
+the gain-stage tank past its device rating at ff_hot_high. What is not met or
+not built yet is listed in signoff/pending, with its reason.
+
+### Device voltages
+
+The output power at which the first device reaches its rating (sg13_lv 1.5 V
+and sg13_hv 3.3 V, on every terminal pair including the bulk), from `make
+stress` (results/stress.md):
+
+| Corner | First device at its rating | Output cascodes at 3.3 V | 1 dB compression |
+|---|---|---|---|
+| ff | 4.82 dBm (gain-stage tank cascode, drain to bulk) | 6.15 dBm | 13.59 dBm |
+| ff_hot_high | 3.29 dBm (gain-stage tank cascode, drain to bulk) | 6.92 dBm | 10.47 dBm |
+
+At 3 dBm single tone every peak is within its rating at every corner and
+crossing, and the least margin is 8 mV, on the gain-stage tank at
+ff_hot_high (1.492 V). The tank sits at vdd, so on a 1.32 V supply it has
+0.18 V of swing left. A signal with a crest factor, such as two tones, must
+stay within the same peak: at 3 dBm average the whole circuit allows a crest
+factor of 0.29 dB at ff_hot_high and 1.82 dB at ff, set by the gain stage on
+1.32 V. The devices on 2.75 V alone (the hv cascodes) allow 3.15 dB at ff and
+3.92 dB at ff_hot_high. Two tones of 0 dBm each take the tank to 1.53 V at ff
+and 1.58 V at ff_hot_high.
+
+### Crossings
+
+The crossings that the specification's ranges allow were run once outside CI
+with `make crossings` (results/crossings.md): ff at 85 C with low supplies,
+ff at 85 C with high supplies, ss devices with bcs passives and ff devices
+with wcs passives. No block stops working and no row is missed there. The
+fast-hot high-supply case is kept in CI as the fifth corner.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design
-machine, together with ngspice and the IHP SG13G2 kit under $PDK_ROOT. Only a
-last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed is on the pending list, and is not a sign-off.
+machine, together with ngspice, Magic, Netgen, KLayout and the IHP SG13G2
+kit under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list, and is
+not a sign-off.
 
 ## Commands
 
 `make sim CORNER=tt GAIN=7` runs S-parameters, gain and the 3 dBm compression
 and power at one corner and one gain code.
 
-`make test` passes the tests: the measurement tests, `signoff run` on every
-configuration in signoff/ with its time, and the pending list.
+`make test` passes the tests: the Python tests, the layout built from its
+script, `signoff run` on every configuration in signoff/ with its time, and
+the pending list.
 
-`make compress CORNER=ss` runs the compression bench alone, and `make mc`
-runs the 30-sample mismatch run of the gain steps at tt.
+`make compress CORNER=ss` runs the compression bench alone. `make mc` runs the
+30 fixed-seed mismatch samples of the gain steps at tt, which also print the
+pseudo-differential balance at code 7 (balance_db and balance_deg, with their
+sigma), then the same bench with no mismatch on the schematic, and writes both
+to results/mc.md with the commit.
+
+`make layout` draws the output core in Magic into build/layout/, `make lvs`
+checks its DRC and LVS, `make pex` extracts it and `make plots` redraws
+doc/output_stage.png.
+
+`make crossings` and `make stress` run the crossings and the device-stress
+sweep, outside CI, from benches/crossings.toml.
+
+| Bench | What it measures |
+|---|---|
+| sparams | S-parameters from 0.5 to 8 GHz through ideal baluns, gain, S11, S22 and the least Rollett K |
+| steps | Gain at 2.44 GHz at every code, the seven steps and the balance of the drains at code 7 |
+| compress | Small-drive gain and the 3 dBm drive search with DS on and off, compression, power and peak device voltages |
+| powerup | Both supply orders, a 10 ms ramp and a start from zero current, then a tone's gain |
+| mode_conversion | Common-mode over differential drain voltage of the drawn core alone at 2.44 GHz |
+| stress | Peak voltage of every device class from 3 dBm to 1 dB compression, and with two tones |
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | cells/ | One SPICE subcircuit a file, the top cell molpad.spice among them |
-| benches/ | ngspice decks, and the deck that the compress command fills |
-| molpad/ | Measurement (tone amplitude, gain, compression, IM3, OIP3), the drive search, the compress and powerup scripts |
-| signoff/ | molpad.toml, the locked limits it includes, and pending |
-| tests/ | Tests of the measurement code, and tests/faults/ with the planted-bug patches |
-| doc/ | The design review table and the design failure notes |
+| benches/ | ngspice decks, the decks that the compress and stress commands fill, and the crossings configuration |
+| layout/ | The Magic script that draws output_stage, and the script that plots it |
+| results/ | Records of the runs outside CI: crossings, device stress and mismatch |
+| molpad/ | Measurement (tone amplitude, gain, compression, IM3, OIP3), the drive search, the compress, powerup and stress scripts |
+| signoff/ | molpad.toml, the locked limits it includes, output_stage.toml for the drawn core, and pending |
+| tests/ | Tests of the measurement, stress and layout code, and tests/faults/ with the planted-bug patches |
+| doc/ | The design review table, the design failure notes, the S22 attempts, the extraction note and the core's picture |

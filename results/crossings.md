@@ -1,12 +1,14 @@
 # Crossings
 
-The four corners of signoff/molpad.toml move process, supplies and passives
+The four locked corners of signoff/molpad.toml move process, supplies and passives
 together (slow devices with low supplies and wcs passives, fast devices with
 high supplies and bcs passives). The specification's ranges also allow the
 crossings below, and we run each block's shortest bench at them once, outside
-CI. The device peaks at these crossings are in results/stress.md. They live in benches/crossings.toml,
-which includes signoff/molpad.toml and adds four corners. CI runs `signoff run`
-only on the configurations in signoff/, so it never reads this one.
+CI. The device peaks at these crossings are in results/stress.md. They live in
+benches/crossings.toml, which includes signoff/molpad.toml and adds three
+corners, and ff_hot_high is the fifth corner of signoff/molpad.toml itself.
+CI runs `signoff run` only on the configurations in signoff/, so it never
+reads benches/crossings.toml.
 
 | Crossing | Devices | Temperature | vdd, vdd2 | res, cap, hbt |
 |---|---|---|---|---|
@@ -15,10 +17,12 @@ only on the configurations in signoff/, so it never reads this one.
 | ss_bcs | ss | -40 C | 1.08 V, 2.25 V | bcs |
 | ff_wcs | ff | -40 C | 1.32 V, 2.75 V | wcs |
 
-Every figure is from the schematic at code 7 unless a code is named, from
-`make crossings` on commit ddecffa. That target runs the three commands below,
-one a bench. The limits are those of the specification, and ds_benefit is held
-at tt alone, so its figures here are for the record.
+Every figure is at code 7 unless a code is named, with the extracted output
+core and every other block schematic, from `make crossings` on commit 0ad5142.
+That target runs the three commands below. The limits are those of the
+specification. ds_benefit and power are held at tt alone, so their figures
+here are for the record, and `make crossings` exits with an error because
+signoff sim judges every row at the corners it is given.
 
 ## sparams
 
@@ -26,10 +30,10 @@ at tt alone, so its figures here are for the record.
 
 | Crossing | Gain, code 7 (dB) | Gain, code 0 (dB) | Least K, code 7 | Least K, code 0 | S11, code 7 (dB) | S22, code 7 (dB) | vdd (mA) | vdd2 (mA) |
 |---|---|---|---|---|---|---|---|---|
-| ff_hot_low | 18.79 | 4.97 | 980 | 23061 | -10.41 | -3.47 | 23.50 | 11.18 |
-| ff_hot_high | no figures | no figures | no figures | no figures | no figures | no figures | 29.29 | 12.10 |
-| ss_bcs | 19.62 | 5.67 | 1385 | 33560 | -10.71 | -3.44 | 14.31 | 13.38 |
-| ff_wcs | 21.68 | 8.29 | 1054 | 25286 | -10.44 | -5.37 | 17.86 | 10.26 |
+| ff_hot_low | 18.26 | 4.62 | 1760 | 41689 | -10.45 | -2.79 | 23.50 | 11.17 |
+| ff_hot_high | 20.02 | 6.35 | 1505 | 35983 | -10.43 | -2.74 | 29.29 | 12.09 |
+| ss_bcs | 19.16 | 5.37 | 2635 | 64189 | -10.72 | -2.82 | 14.31 | 13.37 |
+| ff_wcs | 20.83 | 7.53 | 1904 | 46067 | -10.52 | -4.67 | 17.86 | 10.25 |
 
 ## compress
 
@@ -37,10 +41,10 @@ at tt alone, so its figures here are for the record.
 
 | Crossing | comp_db | comp_off_db | ds_gain_db | Power (mW) | hv drain peak (V) | hv vdg peak (V) | Gain cascode vdg peak (V) | Least main drain (V) |
 |---|---|---|---|---|---|---|---|---|
-| ff_hot_low | 0.115 | 0.594 | 0.479 | 54.5 | 2.735 | 1.065 | 1.266 | 0.460 |
-| ff_hot_high | no figures | | | | | | | |
-| ss_bcs | 0.088 | 0.326 | 0.238 | 48.8 | 2.724 | 0.777 | 1.237 | 0.580 |
-| ff_wcs | 0.120 | 0.298 | 0.178 | 57.7 | 3.251 | 1.586 | 1.488 | 0.509 |
+| ff_hot_low | 0.106 | 0.559 | 0.453 | 54.6 | 2.573 | 0.904 | 1.273 | 0.479 |
+| ff_hot_high | 0.051 | 0.449 | 0.397 | 76.5 | 3.064 | 1.346 | 1.493 | 0.526 |
+| ss_bcs | 0.061 | 0.324 | 0.263 | 48.8 | 2.607 | 0.660 | 1.243 | 0.601 |
+| ff_wcs | 0.125 | 0.262 | 0.137 | 57.6 | 3.123 | 1.458 | 1.487 | 0.535 |
 
 ## powerup
 
@@ -48,20 +52,20 @@ at tt alone, so its figures here are for the record.
 
 | Crossing | Gain of the tone (dB) | Settling (us) |
 |---|---|---|
-| ff_hot_low | 18.74 | 0.54 |
-| ff_hot_high | no figures | no figures |
-| ss_bcs | 19.61 | 0.66 |
-| ff_wcs | 21.34 | 0.60 |
+| ff_hot_low | 18.14 | 0.54 |
+| ff_hot_high | 19.89 | 0.48 |
+| ss_bcs | 19.09 | 0.65 |
+| ff_wcs | 20.46 | 0.59 |
 
-## ff_hot_high
+## ff_hot_high and the supply check
 
-Every bench refuses ff_hot_high, because the operating point draws 29.29 mA
-from vdd, 157% of the 18.6 mA budget in benches/fixture.spice, and the benches
-print no figure outside 50 to 150% of it. The bias is healthy. The constant-gm
-law raises the gain-stage current with temperature, the rppd corner, the
-process and the supply, and the vdd current runs from 0.60 (ss) to 1.57
-(ff_hot_high) times its tt value. doc/failures/gain-current-at-fast-hot.md
-has the cause.
+When the crossings were first run, every bench refused ff_hot_high, because
+its operating point draws 29.29 mA from vdd, 157% of the 18.6 mA budget that
+benches/fixture.spice then gave, and the benches print no figure outside 50 to
+150% of it. The bias was healthy. The constant-gm law raises the gain-stage
+current with temperature, the rppd corner, the process and the supply, and
+the vdd current runs from 0.60 (ss) to 1.57 (ff_hot_high) times its tt value.
+doc/failures/gain-current-at-fast-hot.md has the cause.
 
 We tried three changes in constant_gm_bias to cut the supply term, each judged
 by operating points of the whole circuit (ngspice by hand, schematic). None
@@ -75,33 +79,14 @@ kept ff_hot_high under 150% of its own tt current, so none was kept.
 | 2b. As 2a, with the core nmos at L 1 um | ±5.3% | 9.58, 17.07, 27.37 | 1.60 |
 | 3. Cascode on the wide core device, gate on core_n, core rppd l 8.5 um | ±5.2% | 12.37, 20.93, 33.20 | 1.59 |
 
-To see the rows there, we ran the same three benches in a scratch copy of
-commit ddecffa whose vdd budget was moved from 18.6 mA to 20.0 mA (so the band
-runs from 10 to 30 mA), with
-
-    signoff sim benches/crossings.toml BENCH --corner ff_hot_high -j 2 --out build/diag/BENCH
-
-| Figure | ff_hot_high | Limit |
-|---|---|---|
-| Gain, code 7 | 20.58 dB | at least 12 dB |
-| Gain, code 0 | 6.70 dB | |
-| Least K, codes 7 and 0 | 852, 20234 | above 1 |
-| S22, code 7 | -3.40 dB | stretch, at most -10 dB |
-| comp_db | 0.053 dB | at most 0.6 dB |
-| ds_gain_db | 0.416 dB | at least 0.3 dB at tt |
-| Power | 76.4 mW | at most 115 mW at tt |
-| hv drain peak, hv vdg peak | 3.230 V, 1.512 V | |
-| Gain cascode vdg peak | 1.485 V | |
-| Gain of the tone after power-up | 20.53 dB | at least 12 dB |
-| Settling | 0.48 us | at most 10 us |
+The vdd budget then moved to 20.0 mA, so the band runs from 10 to 30 mA and
+holds every corner and crossing, and ff_hot_high joined signoff/molpad.toml
+as its fifth corner, where CI judges every row.
 
 ## Outcome
 
-No block stops working and no row is missed at ff_hot_low, ss_bcs or ff_wcs.
-At ff_hot_high every row is met once the supply-current band admits the
-current of a healthy constant-gm bias, and the committed benches print nothing
-there. That is the one crossing that should join signoff/molpad.toml as its
-fifth corner. It is the device-stress case (results/stress.md), where the
-3 dBm peaks come within 15 mV of the sg13_lv rating and 70 mV of the sg13_hv
-rating. Before it can join, the band of the supply-current check must follow
-the spread of the constant-gm current, or CI fails every row at that corner.
+No block stops working and no row of the specification is missed at any
+crossing. The ds_benefit figure falls to 0.26 dB at ss_bcs and 0.14 dB at
+ff_wcs, where the row does not apply. The tightest device voltages are at
+ff_hot_high and ff_wcs, with the gain-stage tank within 13 mV of the sg13_lv
+rating of 1.5 V (results/stress.md).
