@@ -31,7 +31,8 @@ mc:
 	  echo "Drawn core where there is one, with $(SAMPLES) mismatch samples:"; echo; \
 	  echo '```'; cat build/mc.txt; echo '```'; echo; \
 	  echo "Schematic, no mismatch:"; echo; \
-	  echo '```'; cat build/mc_schematic.txt; echo '```'; } > results/mc.md
+	  echo '```'; cat build/mc_schematic.txt; echo '```'; } > build/mc.md
+	@mv build/mc.md results/mc.md
 	@cat results/mc.md
 
 # Shortest benches at the crossings of the ranges, outside CI
