@@ -1,6 +1,6 @@
 # Mismatch run of the gain steps and the balance
 
-Written by make mc at commit d3d003f-dirty with these commands:
+Written by make mc at commit 956956b with these commands:
 
     signoff sim signoff/molpad.toml steps --corner tt --samples 30
     signoff sim signoff/molpad.toml steps --corner tt --samples 0 --schematic
