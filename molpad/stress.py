@@ -94,16 +94,21 @@ def level(waveforms, terminal):
     return np.asarray(waveforms[terminal])
 
 
+def bind(cells, cell, nodes, instance):
+    """The port-to-net map of one instance of cell, and the cell's contents."""
+    if cell not in cells:
+        raise NetlistError(f"no .subckt {cell}")
+    ports, inner = cells[cell]
+    if len(nodes) != len(ports):
+        raise NetlistError(f"{instance} connects {len(nodes)} nets to the {len(ports)} ports of {cell}")
+    return dict(zip(ports, nodes)), inner
+
+
 def devices(text):
     """The stressed devices of the netlist text, each with its terminal vectors (None for ground)."""
     cells = subcircuits(text)
     top_name, top_cell, top_nets = TOP
-    if top_cell not in cells:
-        raise NetlistError(f"no .subckt {top_cell}")
-    top_ports, blocks = cells[top_cell]
-    if len(top_ports) != len(top_nets):
-        raise NetlistError(f"{top_cell} has {len(top_ports)} ports, the deck connects {len(top_nets)}")
-    outer = dict(zip(top_ports, top_nets))
+    outer, blocks = bind(cells, top_cell, top_nets, top_name)
 
     found = []
     for key, _, block, model, prefixes, _ in CLASSES:
@@ -111,12 +116,7 @@ def devices(text):
         for instance, nodes, cell in blocks:
             if cell != block:
                 continue
-            if block not in cells:
-                raise NetlistError(f"no .subckt {block}")
-            ports, inner = cells[block]
-            if len(nodes) != len(ports):
-                raise NetlistError(f"{instance} connects {len(nodes)} nets to the {len(ports)} ports of {block}")
-            upper = dict(zip(ports, nodes))
+            upper, inner = bind(cells, block, nodes, instance)
 
             def resolve(net):
                 if net in upper:
