@@ -91,11 +91,8 @@ class Transient:
         if done.returncode != 0 or "Transient op" in text or any(word in text for word in ("Error", "error:", "Timestep too small")):
             raise RuntimeError(f"ngspice failed or fell back to a transient operating point; see {log}")
         idd, idd2 = operating_currents(text)
-        self.check(idd, idd2)
-        return measure.read_columns(data, self.columns), idd, idd2
-
-    def check(self, idd, idd2):
         check_budget(idd, idd2)
+        return measure.read_columns(data, self.columns), idd, idd2
 
 
 def operating_currents(text):
