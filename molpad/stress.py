@@ -12,10 +12,9 @@ import numpy as np
 
 from molpad import compress, measure, search
 from molpad.bench import ROOT, BiasError, budgets
+from molpad.compress import FREQ, PERIODS
 
-FREQ = 2.44e9
 LOW, HIGH = 2.42e9, 2.46e9
-PERIODS = 16
 SINGLE_STOP = 16e-9
 SETTLE = SINGLE_STOP - PERIODS / FREQ
 BEAT = 1 / (HIGH - LOW)

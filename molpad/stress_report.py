@@ -8,11 +8,10 @@ import sys
 from pathlib import Path
 
 from molpad.bench import ROOT
-from molpad.stress import CLASSES, peak_at
+from molpad.stress import BEAT, CLASSES, PERIODS, SETTLE, SINGLE_STOP, peak_at
 
 SWEPT = ("ff", "ff_hot_high")
 CORNERS = ("tt", "ss", "ss_hot", "ff", "ff_hot_low", "ff_hot_high", "ss_bcs", "ff_wcs")
-CROSSINGS = ("ff_hot_low", "ff_hot_high", "ss_bcs", "ff_wcs")
 
 
 class ReportError(RuntimeError):
@@ -86,8 +85,8 @@ def render(found, commands, commit):
     out += [f"    {command}" for command in commands]
     out += ["", "Each figure is the largest of |vds|, |vgd|, |vgs|, drain to bulk and source to bulk over the "
             "devices of a class, with the device and the terminal pair that set it. A single tone is read over "
-            "the last 16 periods of a 16 ns transient, and two tones over one whole 25 ns beat after "
-            f"{1e9 * (16e-9 - 16 / 2.44e9):.1f} ns of settling. "
+            f"the last {PERIODS} periods of a {1e9 * SINGLE_STOP:.0f} ns transient, and two tones over one whole "
+            f"{1e9 * BEAT:.0f} ns beat after {1e9 * SETTLE:.1f} ns of settling. "
             "A figure marked (over) is at or above its rating.", ""]
     out += ["| Class | Devices | Rating (V) |", "|---|---|---|"]
     for key, name, block, model, prefixes, rating in CLASSES:
