@@ -13,7 +13,6 @@ from molpad import measure
 
 SHORTEST_SWEEP = 21
 KNEE_MOST = 6
-KNEE_DROP = 2.0
 KNEE_FLOOR = 1e-3
 KNEE_EDGE = 3
 BIAS_WINDOW = 0.03
@@ -135,36 +134,40 @@ def _rms(residual):
     return float(np.sqrt(np.mean(residual ** 2)))
 
 
-def fit_knees(swing, gm1, most=KNEE_MOST, drop=KNEE_DROP, floor=KNEE_FLOOR):
+def fit_knees(swing, gm1, most=KNEE_MOST, floor=KNEE_FLOOR, nearest=0.0):
     """Continuous piecewise-linear fit of gm1 against swing, knees sorted by distance from the bias.
 
-    Knees are added one at a time up to most, each started at the sample that
-    lowers the residual most and then refined together with the others. We
-    keep the fewest knees whose RMS residual is within the factor drop of the
-    best fit's, or below floor times the span of gm1.
+    Knees are added one at a time, each started at the sample that lowers the
+    residual most and then refined together with the others, until the RMS
+    residual falls below floor times the span of gm1 or most knees are placed.
+    We keep the best of these fits. A coarser fit leaves gaps between knees
+    that the damped gm3 term of Eq. (7) can't bridge, and the model then reads
+    too little distortion in them. No knee comes nearer the bias than nearest,
+    where the bias-point gm3 describes the curve.
     """
     swing, gm1 = _checked(swing, gm1)
     limit = floor * np.ptp(gm1)
     low, high = swing[KNEE_EDGE], swing[-KNEE_EDGE - 1]
     candidates = swing[KNEE_EDGE:-KNEE_EDGE]
+    candidates = candidates[np.abs(candidates) >= nearest]
     fits = [[]]
     residuals = [_rms(_fit_hinges(swing, gm1, [])[1])]
 
-    while len(fits) <= most and residuals[-1] > limit:
+    while candidates.size and len(fits) <= most and residuals[-1] > limit:
         breaks = fits[-1]
 
         # start at the best sample
         trials = [_rms(_fit_hinges(swing, gm1, breaks + [b])[1]) for b in candidates]
         start = np.array(breaks + [candidates[int(np.argmin(trials))]])
 
-        # refine all together
-        refined = least_squares(lambda b: _fit_hinges(swing, gm1, b)[1], start, bounds=(low, high))
+        # refine all together, each knee kept on its own side of the bias
+        lower = np.where(start < 0, low, nearest)
+        upper = np.where(start < 0, -nearest, high)
+        refined = least_squares(lambda b: _fit_hinges(swing, gm1, b)[1], start, bounds=(lower, upper))
         fits.append(list(refined.x))
         residuals.append(_rms(refined.fun))
 
-    # fewest knees that do nearly as well as the most
-    enough = max(drop * min(residuals), limit)
-    breaks = fits[next(count for count, rms in enumerate(residuals) if rms <= enough)]
+    breaks = fits[int(np.argmin(residuals))]
 
     coefficient, residual = _fit_hinges(swing, gm1, breaks)
     g1 = coefficient[0] + sum(k * max(-b, 0.0) for b, k in zip(breaks, coefficient[2:]))
@@ -281,6 +284,11 @@ class Sweep:
     def knees(self, **rule):
         return fit_knees(self.swing, self.gm1, **rule)
 
+    def within(self, reach):
+        """The sweep cut to ±reach of the bias."""
+        inside = np.abs(self.swing) <= reach
+        return Sweep(self.swing[inside], self.current[inside])
+
 
 # damping exponent
 
@@ -352,10 +360,15 @@ class Stage(_Describing):
         self.v1 = self.knees[0].voltage if self.knees else None
 
     @classmethod
-    def from_sweep(cls, sweep, extra=None, **rule):
-        """Knees, gm3 and β from one sweep, with g1 from the bias-point fit."""
+    def from_sweep(cls, sweep, extra=None, reach=None, **rule):
+        """Knees, gm3 and β from one sweep, with g1 from the bias-point fit.
+
+        The knees are fitted within ±reach of the bias when it is given, and β
+        against the whole sweep's Fourier result.
+        """
         g1, gm3 = sweep.bias_point()
-        knees = sweep.knees(**rule).knees
+        span = sweep if reach is None else sweep.within(reach)
+        knees = span.knees(**rule).knees
         beta = None
         if knees:
             amplitudes = beta_amplitudes(knees[0].voltage)
@@ -401,7 +414,7 @@ class SweptStage(_Describing):
 
 # two-stage chain
 
-def _peak(power_dbm):
+def peak(power_dbm):
     return math.sqrt(2 * measure.LOAD_OHM * 1e-3 * 10 ** (power_dbm / 10))
 
 
@@ -456,7 +469,7 @@ class Chain:
 
     def drive(self, pout_dbm):
         """EMF amplitude that delivers pout_dbm into the differential load."""
-        return _search(lambda emf: measure.dbm(self.output(emf)), pout_dbm, _peak(pout_dbm) / self.small_gain)
+        return _search(lambda emf: measure.dbm(self.output(emf)), pout_dbm, peak(pout_dbm) / self.small_gain)
 
     def two_tone(self, emf):
         """Output powers (dBm) of two tones of EMF amplitude emf each, keyed like measure.two_tone."""
@@ -469,7 +482,7 @@ class Chain:
         def weaker(emf):
             powers = self.two_tone(emf)
             return min(powers["low"], powers["high"])
-        return _search(weaker, tone_dbm, _peak(tone_dbm) / self.small_gain)
+        return _search(weaker, tone_dbm, peak(tone_dbm) / self.small_gain)
 
     def intercepts(self, low=-20.0, high=0.0, step=0.5):
         """Single-point intercepts P + (P - P_IM3)/2 at output tone powers from low to high dBm."""

@@ -1,0 +1,126 @@
+"""Where the output core parts from its DC-swept curve: short transients that each remove one mechanism."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from molpad import compress, gmsweep, measure
+from molpad.bench import BiasError
+from molpad.model_bench import BLOCK_SMALL
+
+LOW_FREQ = (1e8, 1e9)
+
+BALUN = """vvdd2 vdd2 0 {vdd2}
+xbalun dp dn outp outn vdd2 0 output_balun
+rload outp outn 100
+cw_dp dp 0 30f
+cw_dn dn 0 30f"""
+FIXED = """vdp dp 0 ${level}
+vdn dn 0 ${level}"""
+RESISTOR = """vfeed feed 0 ${level}
+lfeedp feed dp 100u
+lfeedn feed dn 100u
+rloadp dp mid ${half}
+rloadn dn mid ${half}
+cmid mid 0 100n"""
+
+
+def tones(path, freq, columns):
+    """Per-side fundamental amplitudes of every column after the time column."""
+    data = measure.read_columns(path, columns + 1)
+    return [measure.amplitude(data[0], column, freq, compress.PERIODS) / 2 for column in data[1:]]
+
+
+def change_db(small, large):
+    """Change of a transfer ratio from small to large drive, each as (input, output)."""
+    return 20 * math.log10((large[1] / large[0]) / (small[1] / small[0]))
+
+
+class Core:
+    """The core from gate sources at the corner's bias, with one kind of drain load."""
+
+    def __init__(self, deck, corner):
+        self.deck, self.corner = deck, corner
+        self.count = 0
+
+    def run(self, main, load, freq=compress.FREQ):
+        self.count += 1
+        name = f"core{self.count:02d}"
+        levels = self.corner.levels
+        aux = main * self.corner.aux / self.corner.main
+        self.deck.run("dynamic_core.sp", name, data=f"{name}.txt", freq=f"{freq:.6g}", main=f"{main:.6g}",
+                      aux=f"{aux:.6g}", load=load, step=f"{1 / freq / 200:.4g}",
+                      stop=f"{(compress.PERIODS + 10) / freq:.4g}",
+                      bias_main=f"{levels['bias_main']:.6g}", bias_aux=f"{levels['bias_aux']:.6g}",
+                      bias_cascode=f"{levels['bias_cascode']:.6g}")
+        gate, current, drain = tones(self.deck.folder / f"{name}.txt", freq, 3)
+        return gate, current, drain
+
+    def change(self, amplitudes, load, freq=compress.FREQ):
+        small, large = (self.run(main, load, freq) for main in amplitudes)
+        return change_db(small[:2], large[:2]), large
+
+
+def main():
+    environment = os.environ
+    folder = Path(environment.get("SIGNOFF_DIR", "."))
+    deck = gmsweep.Deck(folder, environment)
+    try:
+        corner = gmsweep.corner_run(deck)
+    except BiasError as error:
+        print(f"{error}, so no figures")
+        return 0
+    swept = gmsweep.sweeps(deck, corner)
+    level = corner.levels["level_drain"]
+    rows = []
+
+    # whole circuit at the small-signal drive for 3 dBm and an eighth of it
+    whole = compress.Transient(folder, environment)
+    found = []
+    for share in (BLOCK_SMALL, 1.0):
+        columns, _, _ = whole.simulate("whole", dsen=1, emf=f"{share * corner.emf3:.6g}")
+        time = columns[0]
+        tone = [measure.amplitude(time, side_p - side_n, compress.FREQ, compress.PERIODS) / 2
+                for side_p, side_n in ((columns[4], columns[5]), (columns[6], columns[7]))]
+        found.append((share * corner.emf3, tone[1], tone[0]))
+    (emf_s, tank_s, drain_s), (emf_l, tank_l, drain_l) = found
+    rows.append(("whole circuit, gain stage (source to tank)", change_db((emf_s, tank_s), (emf_l, tank_l))))
+    rows.append(("whole circuit, core (tank to drain)", change_db((tank_s, drain_s), (tank_l, drain_l))))
+
+    # core with coupling and balun from a tank-node source, as the model bench runs it
+    block = {}
+    for label, share in (("small", BLOCK_SMALL), ("large", 1.0)):
+        deck.run("model_block.sp", f"block_{label}", data=f"block_{label}.txt",
+                 tank=f"{share * corner.emf3 * corner.tank:.6g}", level_tank=f"{corner.levels['level_tank']:.6g}")
+        block[label] = tones(folder / f"block_{label}.txt", compress.FREQ, 2)
+    rows.append(("tank nodes from a source (gate to drain current)", change_db(block["small"], block["large"])))
+    amplitudes = (block["small"][0], block["large"][0])
+
+    # core from gate sources with the same main-gate amplitudes
+    core = Core(deck, corner)
+    balun_db, balun_large = core.change(amplitudes, BALUN)
+    resistance = 2 * balun_large[2] / balun_large[1]
+    resistor = RESISTOR.replace("${level}", f"{level:.6g}").replace("${half}", f"{resistance / 2:.6g}")
+    fixed = FIXED.replace("${level}", f"{level:.6g}")
+    rows.append(("gates from sources, balun", balun_db))
+    rows.append((f"gates from sources, {resistance:.0f} ohm load", core.change(amplitudes, resistor)[0]))
+    rows.append(("gates from sources, drains held", core.change(amplitudes, fixed)[0]))
+    for freq in sorted(LOW_FREQ, reverse=True):
+        rows.append((f"drains held, {freq / 1e9:g} GHz", core.change(amplitudes, fixed, freq)[0]))
+    rows.append((f"{resistance:.0f} ohm load, {LOW_FREQ[0] / 1e9:g} GHz", core.change(amplitudes, resistor, LOW_FREQ[0])[0]))
+
+    # the swept curve's describing function at the same amplitudes
+    harmonics = swept["core_sum"].harmonics(np.array(amplitudes))[0]
+    rows.append(("DC-swept curve, Fourier", change_db((amplitudes[0], harmonics[0]), (amplitudes[1], harmonics[1]))))
+
+    print(f"main-gate amplitude {amplitudes[1]:.4f} V at 3 dBm out, {amplitudes[0]:.4f} V small")
+    for label, value in rows:
+        print(f"{value:+8.4f} dB  {label}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
