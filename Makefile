@@ -7,8 +7,14 @@ PYTHON ?= python3
 CROSSINGS := ff_hot_low,ff_hot_high,ss_bcs,ff_wcs
 STRESS_SWEEP := signoff sim benches/crossings.toml stress --corner ff,ff_hot_high -j 2 --out build/stress/sweep
 STRESS_START := signoff sim benches/crossings.toml stress --corner tt,ss,ss_hot,ff_hot_low,ss_bcs,ff_wcs --at sweep=0 -j 2 --out build/stress/start
+VALUES ?= build/signoff/molpad/spec/values.csv
+CURVES := build/curves
+GM1 ?= build/gmsweep/tt/gm1.csv
+TWOTONE ?= results/twotone.csv
+GAIN_CURVES := signoff sim benches/datasheet.toml gain_curves --corner tt --out $(CURVES)/gain
+COMPRESSION_CURVE := signoff sim benches/datasheet.toml compression_curve --corner tt --at code=7 --out $(CURVES)/compression
 
-.PHONY: sim compress mc crossings stress test pytest signoff pending twotone layout plots lvs pex gmsweep model datasheet
+.PHONY: sim compress mc crossings stress test pytest signoff pending twotone layout plots lvs pex gmsweep model datasheet curves
 
 # S-parameters and gain at one code, then power at 3 dBm out
 sim:
@@ -83,5 +89,26 @@ lvs: layout
 pex: layout
 	signoff extract signoff/output_stage.toml output_stage
 
-twotone gmsweep model datasheet:
+# Curves at tt for the datasheet, each run with its command and commit in run.txt
+curves:
+	rm -rf $(CURVES)
+	$(MAKE) $(CURVES)/gain/run.txt $(CURVES)/compression/run.txt
+
+$(CURVES)/gain/run.txt:
+	$(MAKE) layout
+	@commit=$$(git describe --always --dirty); \
+	echo "$(GAIN_CURVES)"; $(GAIN_CURVES) && \
+	{ echo "$(GAIN_CURVES)"; echo $$commit; } > $@
+
+$(CURVES)/compression/run.txt:
+	$(MAKE) layout
+	@commit=$$(git describe --always --dirty); \
+	echo "$(COMPRESSION_CURVE)"; $(COMPRESSION_CURVE) && \
+	{ echo "$(COMPRESSION_CURVE)"; echo $$commit; } > $@
+
+# from the last signoff run of signoff/molpad.toml, results/ and the curves
+datasheet: $(CURVES)/gain/run.txt $(CURVES)/compression/run.txt
+	$(PYTHON) -m molpad.datasheet --values $(VALUES) --curves $(CURVES) --gm1 $(GM1) --twotone $(TWOTONE) --output doc/datasheet.md
+
+twotone gmsweep model:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
