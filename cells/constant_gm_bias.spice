@@ -25,8 +25,14 @@ xgain_source vbias_gain core_p vdd vdd sg13_lv_pmos w=32u l=0.5u ng=16
 xgain_replica vbias_gain vbias_gain vss vss sg13_lv_nmos w=4u l=0.2u ng=1
 cw_gain vbias_gain vss 50f
 
-* aux current, 10 uA
-xaux_source iaux core_p vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+* aux current, 10 uA at tt
+* 1.8 times the constant-gm current less 0.17 times the reference current. The
+* constant-gm current dips at slow and cold, so the difference falls to half
+* there and the auxiliaries stop over-compensating, while tt and hot stay put.
+xaux_source iaux core_p vdd vdd sg13_lv_pmos w=3.85u l=0.5u ng=1   $ 18 uA
+xaux_share aux_sink_gate ref_p vdd vdd sg13_lv_pmos w=4.95u l=1u ng=1 $ 8.3 uA, 0.17 of the reference
+xaux_diode aux_sink_gate aux_sink_gate vss vss sg13_lv_nmos w=2u l=1u ng=1
+xaux_sink iaux aux_sink_gate vss vss sg13_lv_nmos w=2u l=1u ng=1
 cw_aux iaux vss 50f
 
 * main-idle reference, vgs over rppd
