@@ -7,6 +7,7 @@ PYTHON ?= python3
 CROSSINGS := ff_hot_low,ff_hot_high,ss_bcs,ff_wcs
 STRESS_SWEEP := signoff sim benches/crossings.toml stress --corner ff,ff_hot_high -j 2 --out build/stress/sweep
 STRESS_START := signoff sim benches/crossings.toml stress --corner tt,ss,ss_hot,ff_hot_low,ss_bcs,ff_wcs --at sweep=0 -j 2 --out build/stress/start
+TWOTONE = signoff sim benches/records.toml twotone --corner $(CORNER) --out build/twotone/$(CORNER)
 
 .PHONY: sim compress mc crossings stress test pytest signoff pending twotone layout plots lvs pex gmsweep model datasheet
 
@@ -51,6 +52,16 @@ stress:
 	$(PYTHON) -m molpad.stress_report build/stress/sweep build/stress/start --output results/stress.md \
 	  --command "$(STRESS_SWEEP)" --command "$(STRESS_START)"
 
+# Two tones at one corner, recorded with any failed point. The commit is read
+# before the run so that the record being rewritten does not mark it dirty.
+twotone:
+	@commit=$$(git describe --always --dirty); status=0; \
+	echo "$(TWOTONE)"; $(TWOTONE) || status=$$?; \
+	$(PYTHON) -m molpad.twotone_report build/twotone/$(CORNER) --commit $$commit \
+	  --command "make twotone CORNER=$(CORNER)" --command "$(TWOTONE)" \
+	  --markdown results/twotone.md --csv results/twotone.csv || exit 1; \
+	cat results/twotone.md; exit $$status
+
 test: pytest layout signoff pending
 
 pytest:
@@ -83,5 +94,5 @@ lvs: layout
 pex: layout
 	signoff extract signoff/output_stage.toml output_stage
 
-twotone gmsweep model datasheet:
+gmsweep model datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
