@@ -56,6 +56,7 @@ stress:
 # before the run so that the record being rewritten does not mark it dirty.
 twotone:
 	@commit=$$(git describe --always --dirty); status=0; \
+	rm -rf build/twotone/$(CORNER); \
 	echo "$(TWOTONE)"; $(TWOTONE) || status=$$?; \
 	$(PYTHON) -m molpad.twotone_report build/twotone/$(CORNER) --commit $$commit \
 	  --command "make twotone CORNER=$(CORNER)" --command "$(TWOTONE)" \

@@ -83,7 +83,8 @@ def rows(record, extra=()):
     for index, point in enumerate(record["points"]):
         cells = [f"{point['target_dbm']:g}"]
         if "failed" in point:
-            cells += [f"failed: {point['failed']}"] + [""] * (len(titles) - len(extra) - 2)
+            reason = point["failed"].replace("|", "\\|")
+            cells += [f"failed: {reason}"] + [""] * (len(titles) - len(extra) - 2)
         else:
             powers = point["powers"]
             result = figures(powers)
@@ -118,9 +119,9 @@ def render(record, commands, commit, extra=()):
     else:
         out[-1] += (f" A small single tone at 2.44 GHz gives the gain ({record['small']['gain_db']:.2f} dB), and "
                     "the drive of each point is set from it so that each tone lands near its target. The table "
-                    "gives the powers measured at the 100 ohm load.")
-    out[-1] += (f" Each point is one transient, read over one whole {1e9 * record['window_s']:.0f} ns beat after "
-                f"{1e9 * record['settle_s']:.1f} ns of settling.")
+                    "gives the powers measured at the 100 ohm load. Each point is one transient, read over one "
+                    f"whole {1e9 * record['window_s']:.0f} ns beat after {1e9 * record['settle_s']:.1f} ns of "
+                    "settling.")
     out += ["", f"Written on commit {commit} by:", ""]
     out += [f"    {command}" for command in commands]
     out += [""]
