@@ -13,8 +13,12 @@ GM1 ?= build/gmsweep/tt/gm1.csv
 TWOTONE ?= results/twotone.csv
 GAIN_CURVES := signoff sim benches/datasheet.toml gain_curves --corner tt --out $(CURVES)/gain
 COMPRESSION_CURVE := signoff sim benches/datasheet.toml compression_curve --corner tt --at code=7 --out $(CURVES)/compression
+TWOTONE_RUN = signoff sim benches/records.toml twotone --corner $(CORNER) --out build/twotone/$(CORNER)
+GMSWEEP_RUN = signoff sim benches/records.toml gmsweep --corner $(CORNER) --out build/gmsweep/$(CORNER)
+MODEL_RUN = signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+DYNAMIC_RUN = signoff sim benches/records.toml dynamic --corner $(CORNER) --out build/dynamic/$(CORNER)
 
-.PHONY: sim compress mc crossings stress test pytest signoff pending twotone layout plots lvs pex gmsweep model datasheet curves
+.PHONY: sim compress mc crossings stress test pytest signoff pending twotone layout plots lvs pex gmsweep model dynamic datasheet curves
 
 # S-parameters and gain at one code, then power at 3 dBm out
 sim:
@@ -56,6 +60,17 @@ stress:
 	$(STRESS_START)
 	$(PYTHON) -m molpad.stress_report build/stress/sweep build/stress/start --output results/stress.md \
 	  --command "$(STRESS_SWEEP)" --command "$(STRESS_START)"
+
+# Two tones at one corner, recorded with any failed point. The commit is read
+# before the run so that the record being rewritten does not mark it dirty.
+twotone:
+	@commit=$$(git describe --always --dirty); status=0; \
+	rm -rf build/twotone/$(CORNER); \
+	echo "$(TWOTONE_RUN)"; $(TWOTONE_RUN) || status=$$?; \
+	$(PYTHON) -m molpad.twotone_report build/twotone/$(CORNER) --commit $$commit \
+	  --command "make twotone CORNER=$(CORNER)" --command "$(TWOTONE_RUN)" \
+	  --markdown results/twotone.md --csv results/twotone.csv || exit 1; \
+	cat results/twotone.md; exit $$status
 
 test: pytest layout signoff pending
 
@@ -110,5 +125,22 @@ $(CURVES)/compression/run.txt:
 datasheet: $(CURVES)/gain/run.txt $(CURVES)/compression/run.txt
 	$(PYTHON) -m molpad.datasheet --values $(VALUES) --curves $(CURVES) --gm1 $(GM1) --twotone $(TWOTONE) --output doc/datasheet.md
 
-twotone gmsweep model:
-	@echo "make $@: not built yet, see signoff/pending"; exit 1
+# gm1 curves, knees and beta of both stages at the corner's own bias
+gmsweep:
+	rm -rf build/gmsweep/$(CORNER)
+	$(GMSWEEP_RUN)
+	@cp build/gmsweep/$(CORNER)/spec/gmsweep/$(CORNER)/gm1.csv build/gmsweep/$(CORNER)/spec/gmsweep/$(CORNER)/gm1.png build/gmsweep/$(CORNER)/
+	@tail -n +1 build/gmsweep/$(CORNER)/spec/gmsweep/$(CORNER)/command.log
+	@echo "gm1 curves in build/gmsweep/$(CORNER)/gm1.csv and gm1.png"
+
+# the model bench of CI at one corner, then its compression and IM3 against power
+model:
+	rm -rf build/model/$(CORNER)
+	$(MODEL_RUN)
+	@cat build/model/$(CORNER)/spec/model/$(CORNER)_code_$(GAIN)/model_table.txt
+
+# where the output core parts from its swept curve, one mechanism at a time
+dynamic:
+	rm -rf build/dynamic/$(CORNER)
+	$(DYNAMIC_RUN)
+	@tail -n 12 build/dynamic/$(CORNER)/spec/dynamic/$(CORNER)/command.log
