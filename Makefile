@@ -143,4 +143,4 @@ model:
 dynamic:
 	rm -rf build/dynamic/$(CORNER)
 	$(DYNAMIC_RUN)
-	@tail -n 12 build/dynamic/$(CORNER)/spec/dynamic/$(CORNER)/command.log
+	@sed -n "/main-gate amplitude/,/DC-swept/p" build/dynamic/$(CORNER)/spec/dynamic/$(CORNER)/command.log

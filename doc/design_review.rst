@@ -137,30 +137,37 @@ with operating points, DC sweeps and transients of one side of the core.
        dynamic term of the core are missing, so the OIP3 row would rest on
        model error and the agreement row on errors that cancel.
      - serious
-     - Not built yet. The model will cover both stages, each swept at the
-       corner's own bias, and the missing dynamic term is to be found by
-       short transients that remove one mechanism at a time. The gain-stage
-       segment and one side of the drawn core stay sweepable at their
-       operating points for it.
-     - model bench at every corner (agree_db and oip3_dbm beside the exact
-       Fourier result), once built
+     - The model covers both stages, each swept at the corner's own bias from
+       an operating point of the whole circuit and cascaded with the AC
+       run's couplings. Short transients at tt found the missing term to be
+       the cascode-source capacitance at 2.44 GHz and the drain swing
+       (doc/dynamic-term.md). It enters the core's describing function as
+       10^(kappa A^2/20), with kappa from a block run of the core, its
+       coupling and balun at the corner. agree_db is 0.01 to 0.08 dB.
+     - model bench at every corner (agree_db, oip3_dbm beside
+       oip3_fourier_dbm, dynamic_db_per_v2); make dynamic; the two-tone
+       record against the model's IM3 (results/twotone.md)
    * - 15
      - The paper's Eq. (6) gives a third harmonic of gm3 A^3/48 for a cubic
        whose true amplitude is gm3 A^3/24, and its knee expression is twice
        the Fourier amplitude. Taking the compression as three times HD3 reads
        0.41 dB of expansion at ss against 0.08 dB.
      - serious
-     - Not built yet. One normalization in real amplitudes, with the
+     - One normalization in real amplitudes in molpad/model.py, with the
        compression taken from each term's own fundamental.
-     - model tests against a numerical Fourier integral (a cubic, one knee,
-       an exponential device), once built
+     - tests/test_model.py against closed forms and a numerical Fourier
+       integral (a cubic, one knee at V/A = 0.5, an exponential device
+       against its Bessel functions)
    * - 16
      - Two tones of amplitude a peak at 2a, so a knee at V adds IM3 from
        a = V/2. IM3 taken as three times the single-tone HD3 misses it.
      - serious
-     - Not built yet. IM3 comes from two tones passed through the same knee
-       set.
-     - model tests (a cubic, and one knee at a = 0.7 V), once built
+     - IM3 comes from two tones passed through the same knee set, as a
+       two-dimensional Fourier sum, and through the single-tone describing
+       functions averaged over the two-tone envelope, which carries the
+       damped term and the cascade. The two agree on a knee set.
+     - tests/test_model.py (a cubic, one knee at a = 0.7 V, the sum against
+       the envelope)
    * - 17
      - At ff, and at ff with 85 C and high supplies, two tones of 0 dBm each
        (a 3 dB crest factor) take the hv drain and an off gain-stage cascode
@@ -172,7 +179,8 @@ with operating points, DC sweeps and transients of one side of the core.
        at every corner and crossing. Two tones of 0 dBm each take the
        gain-stage tank to 1.58 V, and the README gives the largest crest
        factor at 3 dBm (0.29 dB, set by the gain stage on 1.32 V).
-     - make stress at ff and ff_hot_high, results/stress.md
+     - make stress at ff and ff_hot_high, results/stress.md; make twotone
+       marks each point over a rating (none at ss, results/twotone.md)
    * - 18
      - A two-side gm imbalance row on a capacitance-only extraction cannot
        tell a common-centroid core from an AABB slip, because ngspice has no
@@ -190,6 +198,8 @@ with operating points, DC sweeps and transients of one side of the core.
        simulation, and over 1.5 to 4 it moves the agreement figure by a
        quarter of its limit.
      - moderate
-     - Not built yet. Beta will be fitted at each corner to the Fourier third
-       harmonic of the same DC sweep, between V_1/2 and 2 V_1, and printed.
-     - model bench prints beta at every corner, once built
+     - Beta is fitted at each corner to the Fourier third harmonic of the
+       same DC sweep, between V_1/2 and 2 V_1, and printed. It came out
+       between 2.3 and 6.8 over the stages and corners.
+     - model bench prints beta_gain and beta_core at every corner;
+       tests/test_model.py recovers a known beta

@@ -87,8 +87,8 @@ def main():
                 for side_p, side_n in ((columns[4], columns[5]), (columns[6], columns[7]))]
         found.append((share * corner.emf3, tone[1], tone[0]))
     (emf_s, tank_s, drain_s), (emf_l, tank_l, drain_l) = found
-    rows.append(("whole circuit, gain stage (source to tank)", change_db((emf_s, tank_s), (emf_l, tank_l))))
-    rows.append(("whole circuit, core (tank to drain)", change_db((tank_s, drain_s), (tank_l, drain_l))))
+    rows.append(("whole_gain_stage_db", "whole circuit, gain stage (source to tank)", change_db((emf_s, tank_s), (emf_l, tank_l))))
+    rows.append(("whole_core_db", "whole circuit, core (tank to drain)", change_db((tank_s, drain_s), (tank_l, drain_l))))
 
     # core with coupling and balun from a tank-node source, as the model bench runs it
     block = {}
@@ -96,7 +96,7 @@ def main():
         deck.run("model_block.sp", f"block_{label}", data=f"block_{label}.txt",
                  tank=f"{share * corner.emf3 * corner.tank:.6g}", level_tank=f"{corner.levels['level_tank']:.6g}")
         block[label] = tones(folder / f"block_{label}.txt", compress.FREQ, 2)
-    rows.append(("tank nodes from a source (gate to drain current)", change_db(block["small"], block["large"])))
+    rows.append(("tank_source_db", "tank nodes from a source (gate to drain current)", change_db(block["small"], block["large"])))
     amplitudes = (block["small"][0], block["large"][0])
 
     # core from gate sources with the same main-gate amplitudes
@@ -105,20 +105,23 @@ def main():
     resistance = 2 * balun_large[2] / balun_large[1]
     resistor = RESISTOR.replace("${level}", f"{level:.6g}").replace("${half}", f"{resistance / 2:.6g}")
     fixed = FIXED.replace("${level}", f"{level:.6g}")
-    rows.append(("gates from sources, balun", balun_db))
-    rows.append((f"gates from sources, {resistance:.0f} ohm load", core.change(amplitudes, resistor)[0]))
-    rows.append(("gates from sources, drains held", core.change(amplitudes, fixed)[0]))
+    rows.append(("gate_sources_balun_db", "gates from sources, balun", balun_db))
+    rows.append(("gate_sources_resistor_db", f"gates from sources, {resistance:.0f} ohm load", core.change(amplitudes, resistor)[0]))
+    rows.append(("gate_sources_held_db", "gates from sources, drains held", core.change(amplitudes, fixed)[0]))
     for freq in sorted(LOW_FREQ, reverse=True):
-        rows.append((f"drains held, {freq / 1e9:g} GHz", core.change(amplitudes, fixed, freq)[0]))
-    rows.append((f"{resistance:.0f} ohm load, {LOW_FREQ[0] / 1e9:g} GHz", core.change(amplitudes, resistor, LOW_FREQ[0])[0]))
+        rows.append((f"held_{freq / 1e6:.0f}mhz_db", f"drains held, {freq / 1e9:g} GHz", core.change(amplitudes, fixed, freq)[0]))
+    rows.append((f"resistor_{LOW_FREQ[0] / 1e6:.0f}mhz_db", f"{resistance:.0f} ohm load, {LOW_FREQ[0] / 1e9:g} GHz", core.change(amplitudes, resistor, LOW_FREQ[0])[0]))
 
     # the swept curve's describing function at the same amplitudes
     harmonics = swept["core_sum"].harmonics(np.array(amplitudes))[0]
-    rows.append(("DC-swept curve, Fourier", change_db((amplitudes[0], harmonics[0]), (amplitudes[1], harmonics[1]))))
+    rows.append(("swept_curve_db", "DC-swept curve, Fourier", change_db((amplitudes[0], harmonics[0]), (amplitudes[1], harmonics[1]))))
 
     print(f"main-gate amplitude {amplitudes[1]:.4f} V at 3 dBm out, {amplitudes[0]:.4f} V small")
-    for label, value in rows:
+    print(f"gate_large_v = {amplitudes[1]:.5g}")
+    for _, label, value in rows:
         print(f"{value:+8.4f} dB  {label}")
+    for name, _, value in rows:
+        print(f"{name} = {value:.5g}")
     return 0
 
 
