@@ -1,5 +1,6 @@
 """Facts that the benches and their scripts share."""
 
+import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,3 +29,21 @@ def check_budget(idd_ma, idd2_ma):
     for current, budget, name in zip((idd_ma, idd2_ma), budgets(), ("vdd", "vdd2")):
         if not 0.5 * budget < current < 1.5 * budget:
             raise BiasError(f"{name} draws {current:.3f} mA, outside 50 to 150% of its {budget} mA budget")
+
+
+def run_deck(folder, name, text):
+    """Write and run one ngspice deck in folder; returns its log text.
+
+    A failed run, an error in the log or an operating point that fell back to
+    a transient one raises, so no figure is read from it.
+    """
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or "Transient op" in text or any(word in text for word in ("Error", "error:", "Timestep too small")):
+        raise RuntimeError(f"ngspice failed or fell back to a transient operating point; see {log}")
+    return text

@@ -8,13 +8,12 @@ from $SIGNOFF_NETLIST.
 
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 from string import Template
 
 from molpad import measure, search
-from molpad.bench import ROOT, BiasError, check_budget
+from molpad.bench import ROOT, BiasError, check_budget, run_deck
 
 FREQ = 2.44e9
 PERIODS = 16
@@ -81,15 +80,8 @@ class Transient:
         """Run the deck once with these values filled in; returns its columns and both operating currents in mA."""
         self.count += 1
         name = f"tran{self.count:02d}_{label}"
-        deck = self.folder / f"{name}.sp"
         data = self.folder / f"{name}.txt"
-        deck.write_text(self.template.substitute(self.fixed, data=data.name, **values))
-        log = self.folder / f"{name}.log"
-        with open(log, "w") as output:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output, stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        if done.returncode != 0 or "Transient op" in text or any(word in text for word in ("Error", "error:", "Timestep too small")):
-            raise RuntimeError(f"ngspice failed or fell back to a transient operating point; see {log}")
+        text = run_deck(self.folder, name, self.template.substitute(self.fixed, data=data.name, **values))
         idd, idd2 = operating_currents(text)
         check_budget(idd, idd2)
         return measure.read_columns(data, self.columns), idd, idd2

@@ -1,7 +1,6 @@
 """DC gm sweeps of the gain stage and of one side of the output core at a corner's own bias."""
 
 import os
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,7 +9,7 @@ from string import Template
 import numpy as np
 
 from molpad import measure, model, search
-from molpad.bench import ROOT, BiasError, check_budget
+from molpad.bench import ROOT, BiasError, check_budget, run_deck
 
 GAIN_REACH, GAIN_STEP = 0.2, 0.0005
 CORE_REACH, CORE_STEP = 0.45, 0.001
@@ -37,15 +36,7 @@ class Deck:
 
     def run(self, template, name, **values):
         text = Template((ROOT / "benches" / template).read_text()).substitute(self.fixed, **values)
-        deck = self.folder / f"{name}.sp"
-        deck.write_text(text)
-        log = self.folder / f"{name}.log"
-        with open(log, "w") as output:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output, stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        if done.returncode != 0 or "Transient op" in text or any(word in text for word in ("Error", "error:", "Timestep too small")):
-            raise RuntimeError(f"ngspice failed or fell back to a transient operating point; see {log}")
-        return text
+        return run_deck(self.folder, name, text)
 
 
 def printed(text, name):

@@ -125,6 +125,25 @@ doc/output_stage.png.
 `make crossings` and `make stress` run the crossings and the device-stress
 sweep, outside CI, from benches/crossings.toml.
 
+`make gmsweep CORNER=ss` sweeps a gain-stage segment with its cascode and one
+side of the drawn core at the bias that the whole circuit sets at that corner,
+and prints gm1 of the main, auxiliary and their sum, the knees, gm3 at the bias
+and beta, with a plot in build/gmsweep/CORNER/gm1.png. `make model CORNER=ss`
+runs the model bench of CI at one corner and prints the model's compression
+and IM3 against power. `make dynamic CORNER=tt` runs the transients behind
+doc/dynamic-term.md.
+
+`make twotone CORNER=ss` runs the 2.42/2.46 GHz two-tone transient of the whole
+circuit at seven tone powers from -12 to 0 dBm, beside the model's IM3, and
+writes results/twotone.md and results/twotone.csv with any failed point. It
+gates nothing and takes about 4 minutes on four cores.
+
+`make datasheet` writes doc/datasheet.md and its plots from the last
+`signoff run signoff/molpad.toml` in build/signoff/molpad, the records in
+results/ and `make curves`, which runs the gain curves and the compression
+sweep at tt. benches/records.toml and benches/datasheet.toml hold the benches
+that these targets run outside CI.
+
 | Bench | What it measures |
 |---|---|
 | sparams | S-parameters from 0.5 to 8 GHz through ideal baluns, gain, S11, S22 and the least Rollett K |
@@ -132,7 +151,11 @@ sweep, outside CI, from benches/crossings.toml.
 | compress | Small-drive gain and the 3 dBm drive search with DS on and off, compression, power and peak device voltages |
 | powerup | Both supply orders, a 10 ms ramp and a start from zero current, then a tone's gain |
 | mode_conversion | Common-mode over differential drain voltage of the drawn core alone at 2.44 GHz |
+| model | Operating point, AC couplings, DC gm sweeps and the dynamic-term block at the corner, the describing-function model, and its own 3 dBm drive search |
 | stress | Peak voltage of every device class from 3 dBm to 1 dB compression, and with two tones |
+| twotone | Two tones at seven powers, IM3 and the single-point intercept, device peaks, and the model's IM3 |
+| gmsweep, dynamic | The model's sweeps alone, and the transients that each remove one mechanism of the core |
+| gain_curves, compression_curve | Gain against frequency at every code, and compression against output power in both modes |
 
 ## Layout of the repository
 
@@ -141,8 +164,8 @@ sweep, outside CI, from benches/crossings.toml.
 | cells/ | One SPICE subcircuit a file, the top cell molpad.spice among them |
 | benches/ | ngspice decks, the decks that the compress and stress commands fill, and the crossings configuration |
 | layout/ | The Magic script that draws output_stage, and the script that plots it |
-| results/ | Records of the runs outside CI: crossings, device stress and mismatch |
-| molpad/ | Measurement (tone amplitude, gain, compression, IM3, OIP3), the drive search, the compress, powerup and stress scripts |
+| results/ | Records of the runs outside CI: crossings, device stress, mismatch and two tones |
+| molpad/ | Measurement (tone amplitude, gain, compression, IM3, OIP3), the drive search, the bench scripts, the describing-function model (model.py) and the datasheet writer |
 | signoff/ | molpad.toml, the locked limits it includes, output_stage.toml for the drawn core, and pending |
-| tests/ | Tests of the measurement, stress and layout code, and tests/faults/ with the planted-bug patches |
-| doc/ | The design review table, the design failure notes, the S22 attempts, the extraction note and the core's picture |
+| tests/ | Tests of the measurement, model, report and layout code, and tests/faults/ with the planted-bug patches |
+| doc/ | The datasheet, the design review table, the design failure notes, the attempts at stretch rows, the extraction and dynamic-term notes, and the plots |
