@@ -1,6 +1,7 @@
 """DC gm sweeps of the gain stage and of one side of the output core at a corner's own bias."""
 
 import os
+import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -128,8 +129,11 @@ def write_curves(folder, corner_name, swept):
     swing = swept["core_sum"].swing
     columns = [swept[name].gm1 for name in ("core_main", "core_aux", "core_sum")]
     table = np.column_stack([swing] + columns)
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
+                            text=True, check=True).stdout.strip()
     np.savetxt(folder / "gm1.csv", table, delimiter=",", fmt="%.6g", comments="",
-               header=f"# gm1 of one side of the output core at {corner_name}, written by make gmsweep\nswing_v,main_s,aux_s,sum_s")
+               header=f"# gm1 of one side of the output core, written by make gmsweep CORNER={corner_name} "
+                      f"at commit {commit}\nswing_v,main_s,aux_s,sum_s")
 
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     for column, label in zip(columns, ("main", "auxiliary", "sum")):
