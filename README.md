@@ -30,41 +30,72 @@ decoupling, and stays schematic with the other blocks.
 
 Each figure comes from the netlist named in the Source column: the extracted
 core means the drawn output_stage with its extracted capacitance and every
-other block schematic with its estimated wire loads. The figures are from
-`signoff sim signoff/molpad.toml sparams steps compress powerup --corner
-tt,ss,ss_hot,ff,ff_hot_high --samples 0` on commit 0ad5142, the sigmas from
-`make mc` and the mode conversion from `signoff sim signoff/output_stage.toml
-mode_conversion`. doc/extraction.md sets each figure on the extracted core
-beside the schematic. The corners are the specification's tt (1.2 V, 2.5 V,
-27 C), ss (1.08 V, 2.25 V, -40 C), ss_hot (1.08 V, 2.25 V, 85 C) and ff
-(1.32 V, 2.75 V, -40 C), and a fifth, ff_hot_high (1.32 V, 2.75 V, 85 C, bcs
-passives), where the gain-stage current and the device voltages are highest.
+other block schematic with its estimated wire loads, and the model means the
+describing-function model fed by that netlist's own sweeps and AC run. The Run
+column names the run of each figure:
 
-| Figure | Limit | tt | Worst corner | Bench | Source |
-|---|---|---|---|---|---|
-| Gain at code 7 | at least 12 dB | 19.72 dB | 15.60 dB (ss_hot) | sparams | extracted core |
-| Gain at code 0 | | 6.23 dB | 2.27 dB (ss_hot) | sparams | extracted core |
-| Compression at 3 dBm, DS on | at most 0.6 dB | 0.020 dB | 0.070 dB (ss) | compress | extracted core |
-| Compression at 3 dBm, auxiliaries grounded | | 0.363 dB | | compress | extracted core |
-| DS benefit | at least 0.3 dB at tt | 0.343 dB | | compress | extracted core |
-| Every gain step | 1.6 to 2.4 dB | 1.80 to 2.02 dB | 1.77 dB (ss_hot) | steps | extracted core |
-| Largest step sigma, 30 samples | at most 0.1 dB | 0.018 dB (step 1) | | steps | extracted core |
-| Balance at code 7, no mismatch | | 0.003 dB, -0.075 degrees | | steps | extracted core |
-| Balance sigma at code 7, 30 samples | | 0.015 dB, 0.098 degrees | | steps | extracted core |
-| Rollett K, 0.5 to 8 GHz, codes 0 and 7 | above 1 | 1969 | 1505 (ff_hot_high) | sparams | extracted core |
-| Power at 3 dBm, code 7 | at most 115 mW | 56.1 mW | | compress | extracted core |
-| Gain of a tone after power-up | at least 12 dB | 19.43 dB | 15.08 dB (ss_hot) | powerup | extracted core |
-| Bias settling after the supplies | at most 10 us | 0.59 us | 0.84 us (ss_hot) | powerup | extracted core |
-| S22 at code 7 (stretch) | at most -10 dB | -3.72 dB | -2.74 dB (ff_hot_high) | sparams | extracted core |
-| Core mode conversion at 2.44 GHz | at most 0.3% | 0.116% | 0.116% (ss) | mode_conversion | extracted core |
-| OIP3 | at least 15 dBm | not built | | model | |
+- A: `signoff run signoff/molpad.toml` on commit cda24d3, SIGNOFF PASS (spec/values.csv and the bench logs in build/signoff/molpad)
+- B: `signoff run signoff/output_stage.toml`, in `.ci/run` on commit cb732c4
+- C: `make mc` on commit 956956b (results/mc.md)
+- D: `make twotone CORNER=ss` on commit 3933fe8 (results/twotone.md)
+
+The corners are the specification's tt (1.2 V, 2.5 V, 27 C), ss (1.08 V,
+2.25 V, -40 C), ss_hot (1.08 V, 2.25 V, 85 C) and ff (1.32 V, 2.75 V, -40 C),
+and a fifth, ff_hot_high (1.32 V, 2.75 V, 85 C, bcs passives), where the
+gain-stage current and the device voltages are highest. doc/extraction.md sets
+the transistor figures of the extracted core beside the schematic.
+
+| Figure | Limit | tt | Worst corner | Bench | Source | Run |
+|---|---|---|---|---|---|---|
+| Gain at code 7 | at least 12 dB | 19.72 dB | 15.59 dB (ss_hot) | sparams | extracted core | A |
+| Compression at 3 dBm, DS on | at most 0.6 dB | 0.021 dB | 0.066 dB (ff) | compress | extracted core | A |
+| DS benefit | at least 0.3 dB at tt | 0.342 dB | | compress | extracted core | A |
+| OIP3, least single-point intercept from -20 to 0 dBm a tone | at least 15 dBm (stretch 18 dBm) | 19.75 dBm | 19.75 dBm (tt) | model | model | A |
+| Model against transistors, gain at 3 dBm | at most 0.25 dB | 0.043 dB | 0.082 dB (ss) | model | model and extracted core | A |
+| Every gain step | 1.6 to 2.4 dB | 1.80 to 2.02 dB | 1.77 dB (ss_hot) | steps | extracted core | A |
+| Largest step sigma, 30 samples | at most 0.1 dB | 0.016 dB (step 1) | | steps | extracted core | A |
+| Balance sigma at code 7, 30 samples | | 0.015 dB, 0.098 degrees | | steps | extracted core | C |
+| Rollett K, 0.5 to 8 GHz, codes 0 and 7 | above 1 | 1968 | 1492 (ff_hot_high) | sparams | extracted core | A |
+| Power at 3 dBm, code 7 | at most 115 mW | 56.1 mW | | compress | extracted core | A |
+| Gain of a tone after power-up | at least 12 dB | 19.43 dB | 15.08 dB (ss_hot) | powerup | extracted core | A |
+| Bias settling after the supplies | at most 10 us | 0.59 us | 0.84 us (ss_hot) | powerup | extracted core | A |
+| S22 at code 7 (stretch) | at most -10 dB | -3.72 dB | -2.74 dB (ff_hot_high) | sparams | extracted core | A |
+| Core mode conversion at 2.44 GHz | at most 0.3% | 0.116% | 0.116% (ss) | mode_conversion | extracted core | B |
+| Two-tone intercept at -12 dBm a tone | | | 21.09 dBm (ss) | twotone | extracted core | D |
 
 Compression is the magnitude of the gain change from each mode's own
-small-drive gain to 3 dBm delivered, so the tt, ss and ff figures are in fact
-slight expansions. S22 is a stretch row and is not met. Three recorded
+small-drive gain to 3 dBm delivered, so the figures at tt, ss and ff are in
+fact slight expansions. S22 is a stretch row and is not met. Three recorded
 attempts (doc/attempts) reached -10 dB only with a back termination that takes
-the gain-stage tank past its device rating at ff_hot_high. What is not met or
-not built yet is listed in signoff/pending, with its reason.
+the gain-stage tank past its device rating at ff_hot_high. signoff/pending
+lists what is not met, with its reason.
+
+### Linearity and the model
+
+OIP3 is judged on the describing-function model (molpad/model.py). The model
+bench sweeps a gain-stage segment with its cascode and one side of the drawn
+core at the bias that the whole circuit sets at each corner, fits the knees of
+each gm1 curve, and cascades both stages with the couplings of an AC run, so
+the describing functions add only the compression. A term measured on the core
+with its coupling and balun at 2.44 GHz carries what the DC sweep cannot see
+(doc/dynamic-term.md). The same bench runs its own 3 dBm drive search on the
+transistors, which gives the agreement figure, and prints the exact Fourier
+result of the swept curves beside the Eq. (8) result.
+
+| Corner | oip3_dbm | Fourier result (dBm) | gain3_model_db | gain3_tran_db | agree_db |
+|---|---|---|---|---|---|
+| tt | 19.75 | 19.84 | 19.784 | 19.740 | 0.043 |
+| ss | 19.80 | 18.88 | 17.893 | 17.811 | 0.082 |
+| ss_hot | 22.09 | 19.29 | 15.614 | 15.544 | 0.070 |
+| ff | 20.72 | 19.90 | 22.597 | 22.584 | 0.012 |
+| ff_hot_high | 23.96 | 24.07 | 20.076 | 20.066 | 0.010 |
+
+All from run A. iaux halves at slow and cold (doc/attempts/oip3_stretch-1.md),
+which took the cold corner from 16.8 dBm to 19.8 dBm. Against the two-tone
+transients at ss (run D) the model reads IM3 2.6 dB high at -12 dBm a tone and
+7.5 dB high at -6 dBm, because the transistors' IM3 passes through a null near
+-3 dBm a tone that the model does not reproduce, so the model's intercept is
+the lower of the two there.
 
 ### Device voltages
 
