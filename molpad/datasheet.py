@@ -547,14 +547,18 @@ def write(args):
     add(f"![Drawn output core]({CORE_PICTURE})")
     add("")
 
-    add("## Absolute limits")
-    add("")
-    sentence, commands = run_sentence(stress_text, stress_path)
-    add("No device may see more than its rating on any terminal pair, including the bulk. The table gives "
-        f"the output power at which each device class first reaches its rating, from results/stress.md. {sentence}")
-    add("")
-    add("\n".join(f"    {command}" for command in commands))
-    add("")
+    def record_section(title, lead, record, path):
+        sentence, commands = run_sentence(record, path)
+        add(f"## {title}")
+        add("")
+        add(f"{lead} {sentence}")
+        add("")
+        add("\n".join(f"    {command}" for command in commands))
+        add("")
+
+    record_section("Absolute limits", "No device may see more than its rating on any terminal pair, including the "
+                   "bulk. The table gives the output power at which each device class first reaches its rating, "
+                   "from results/stress.md.", stress_text, stress_path)
     header, rating_rows = table_with(stress_text, "Rating (V)", stress_path)
     add(markdown_table(header, [[row[name] for name in header] for row in rating_rows]))
     add("")
@@ -568,14 +572,8 @@ def write(args):
         + (f", and not at {', '.join(outside)}." if outside else "."))
     add("")
 
-    add("## Crossings")
-    add("")
-    sentence, commands = run_sentence(crossings_text, crossings_path)
-    add("The specification's ranges also allow the crossings below, run once outside CI with each block's "
-        f"shortest bench (results/crossings.md). {sentence}")
-    add("")
-    add("\n".join(f"    {command}" for command in commands))
-    add("")
+    record_section("Crossings", "The specification's ranges also allow the crossings below, run once outside CI "
+                   "with each block's shortest bench (results/crossings.md).", crossings_text, crossings_path)
     header, defined = table_with(crossings_text, "Devices", crossings_path)
     _, gains = table_with(crossings_text, "Gain, code 7 (dB)", crossings_path)
     _, compressed = table_with(crossings_text, "comp_db", crossings_path)
