@@ -98,8 +98,9 @@ def compression_db(small_gain_db, large_gain_db):
 def two_tone(time, value, low, high, periods_of_spacing=1, load_ohm=LOAD_OHM):
     """Output powers of both tones and both third-order products of a two-tone waveform.
 
-    The window spans whole periods of the tone spacing, so all four frequencies
-    complete whole cycles in it.
+    The window spans whole periods of the tone spacing, and the four
+    frequencies lie at multiples of the spacing from each other, so each is
+    read free of the other three.
     """
     if not 0 < low < high:
         raise MeasureError(f"tones {low!r} and {high!r} Hz are not in order")
