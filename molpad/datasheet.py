@@ -27,6 +27,8 @@ CORE_PICTURE = "output_stage.png"
 GENERATOR = "molpad/datasheet.py"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 SIGNOFF_COMMAND = "signoff run signoff/molpad.toml"
+LATER_CROSSINGS = "After the iaux temperature law"
+STRETCH_OIP3_DBM = 18.0
 
 
 class DatasheetError(RuntimeError):
@@ -61,6 +63,14 @@ class Row:
         if self.low is not None:
             return f"at least {number(self.low)}{unit}"
         return f"at most {number(self.high)}{unit}"
+
+
+def cell_value(row, name, path):
+    """A table cell of a record as a number."""
+    try:
+        return float(row[name])
+    except (KeyError, ValueError):
+        raise DatasheetError(f"{path}: {row.get(name)!r} under {name!r} is not a number") from None
 
 
 def number(value):
@@ -589,6 +599,22 @@ def write(args):
     add(markdown_table(("Crossing", "Devices", "Temperature", "vdd, vdd2", "Passives", "Gain, code 7 (dB)",
                         "Compression at 3 dBm (dB)", "Power (mW)"), crossing_rows))
     add("")
+
+    # the crossings run again after the iaux law, with the model
+    later = crossings_text.split(f"## {LATER_CROSSINGS}", 1)
+    if len(later) != 2:
+        raise DatasheetError(f"{crossings_path} has no section {LATER_CROSSINGS!r}")
+    sentence, _ = run_sentence(later[1], crossings_path)
+    header, model_rows = table_with(later[1], "oip3_dbm (model)", crossings_path)
+    add(f"{LATER_CROSSINGS}: {sentence}")
+    add("")
+    add(markdown_table(header, [[row[name] for name in header] for row in model_rows]))
+    add("")
+    short = [row["Crossing"] for row in model_rows if cell_value(row, "oip3_dbm (model)", crossings_path) < STRETCH_OIP3_DBM]
+    if short:
+        add(f"The OIP3 stretch row of {STRETCH_OIP3_DBM:g} dBm is missed at {', '.join(short)}, which "
+            "signoff/pending lists.")
+        add("")
 
     add("## Integration")
     add("")

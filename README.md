@@ -123,8 +123,11 @@ and 1.58 V at ff_hot_high.
 The crossings that the specification's ranges allow were run once outside CI
 with `make crossings` (results/crossings.md): ff at 85 C with low supplies,
 ff at 85 C with high supplies, ss devices with bcs passives and ff devices
-with wcs passives. No block stops working and no row is missed there. The
-fast-hot high-supply case is kept in CI as the fifth corner.
+with wcs passives. No block stops working and no binding row is missed there.
+After the iaux change the compression and model benches ran again at the
+three crossings outside CI, and the OIP3 stretch row is missed at ff_wcs
+(17.26 dBm on the model), which signoff/pending lists. The fast-hot
+high-supply case is kept in CI as the fifth corner.
 
 ## Sign-off
 

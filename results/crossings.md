@@ -57,6 +57,26 @@ signoff sim judges every row at the corners it is given.
 | ss_bcs | 19.09 | 0.65 |
 | ff_wcs | 20.46 | 0.59 |
 
+## After the iaux temperature law
+
+iaux changed after the runs above (doc/attempts/oip3_stretch-1.md), so the
+compression bench and the model bench were run again at the three crossings
+that CI does not hold, on commit 796bc5b:
+
+    signoff sim benches/crossings.toml compress --corner ff_hot_low,ss_bcs,ff_wcs -j 3 --out build/crossings2/compress
+    signoff sim benches/crossings.toml model --corner ff_hot_low,ss_bcs,ff_wcs -j 3 --out build/crossings2/model
+
+| Crossing | comp_db | ds_gain_db | Power (mW) | oip3_dbm (model) | Fourier result (dBm) | agree_db | gain3_model_db | gain3_tran_db |
+|---|---|---|---|---|---|---|---|---|
+| ff_hot_low | 0.096 | 0.463 | 54.7 | 21.54 | 21.62 | 0.022 | 18.247 | 18.224 |
+| ss_bcs | 0.042 | 0.282 | 48.8 | 19.36 | 19.22 | 0.033 | 19.170 | 19.137 |
+| ff_wcs | 0.125 | 0.137 | 57.6 | 17.26 | 16.93 | 0.059 | 21.011 | 20.952 |
+
+Every binding row holds at these crossings. The OIP3 stretch row of 18 dBm is
+missed at ff_wcs (fast devices at -40 C with wcs passives), where iaux comes
+to 8.7 uA and the auxiliaries over-compensate as they did at ss before the
+change. It is listed in signoff/pending.
+
 ## ff_hot_high and the supply check
 
 When the crossings were first run, every bench refused ff_hot_high, because

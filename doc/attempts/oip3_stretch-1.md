@@ -67,6 +67,9 @@ The transistors confirm it. The two-tone record at ss now gives 21.09 dBm at
 
 ## Outcome
 
-Kept. The stretch row is met at every corner on the model, with the least at
-tt. The other rows were judged by the whole sign-off run that followed, listed
-in the README's results table.
+Kept. The stretch row is met at every corner of signoff/molpad.toml on the
+model, with the least at tt. The other rows were judged by the whole sign-off
+run that followed, listed in the README's results table. At the ff_wcs
+crossing outside CI (fast devices at -40 C with wcs passives) the model gives
+17.26 dBm, under the stretch row, because iaux stays at 8.7 uA there
+(results/crossings.md). That case is listed in signoff/pending.
