@@ -7,9 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from molpad import compress, gmsweep, measure
+from molpad import compress, gmsweep, measure, model_bench
 from molpad.bench import BiasError
-from molpad.model_bench import BLOCK_SMALL
 
 LOW_FREQ = (1e8, 1e9)
 
@@ -80,7 +79,7 @@ def main():
     # whole circuit at the small-signal drive for 3 dBm and an eighth of it
     whole = compress.Transient(folder, environment)
     found = []
-    for share in (BLOCK_SMALL, 1.0):
+    for share in (model_bench.BLOCK_SMALL, 1.0):
         columns, _, _ = whole.simulate("whole", dsen=1, emf=f"{share * corner.emf3:.6g}")
         time = columns[0]
         tone = [measure.amplitude(time, side_p - side_n, compress.FREQ, compress.PERIODS) / 2
@@ -91,13 +90,9 @@ def main():
     rows.append(("whole_core_db", "whole circuit, core (tank to drain)", change_db((tank_s, drain_s), (tank_l, drain_l))))
 
     # core with coupling and balun from a tank-node source, as the model bench runs it
-    block = {}
-    for label, share in (("small", BLOCK_SMALL), ("large", 1.0)):
-        deck.run("model_block.sp", f"block_{label}", data=f"block_{label}.txt",
-                 tank=f"{share * corner.emf3 * corner.tank:.6g}", level_tank=f"{corner.levels['level_tank']:.6g}")
-        block[label] = tones(folder / f"block_{label}.txt", compress.FREQ, 2)
-    rows.append(("tank_source_db", "tank nodes from a source (gate to drain current)", change_db(block["small"], block["large"])))
-    amplitudes = (block["small"][0], block["large"][0])
+    block = model_bench.block_points(deck, corner)
+    rows.append(("tank_source_db", "tank nodes from a source (gate to drain current)", change_db(*block)))
+    amplitudes = (block[0][0], block[1][0])
 
     # core from gate sources with the same main-gate amplitudes
     core = Core(deck, corner)

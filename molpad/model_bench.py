@@ -15,12 +15,11 @@ BLOCK_SMALL = 0.125
 TABLE_DBM = np.arange(-20.0, 0.1, 2.0)
 
 
-def dynamic_term(deck, corner, core):
-    """Gain change of the core per V² of main-gate amplitude beyond its DC-swept curve, in dB/V².
+def block_points(deck, corner):
+    """Main-gate and drain-current amplitudes of the core block, small drive first.
 
     The core runs with its gate coupling and balun, the tank nodes driven from
-    a source. Returns the term, the block's own expansion, the swept curve's at
-    the same amplitudes, and the large main-gate amplitude.
+    a source at the tank amplitude of 3 dBm out and at an eighth of it.
     """
     points = []
     for label, share in (("small", BLOCK_SMALL), ("large", 1.0)):
@@ -28,10 +27,18 @@ def dynamic_term(deck, corner, core):
         deck.run("model_block.sp", f"block_{label}", data=f"block_{label}.txt", tank=f"{tank:.6g}",
                  level_tank=f"{corner.levels['level_tank']:.6g}")
         time, gate, current = measure.read_columns(deck.folder / f"block_{label}.txt", 3)
-        amplitude = measure.amplitude(time, gate, compress.FREQ, compress.PERIODS) / 2
-        response = measure.amplitude(time, current, compress.FREQ, compress.PERIODS) / 2
-        points.append((amplitude, response))
-    (small, small_out), (large, large_out) = points
+        points.append(tuple(measure.amplitude(time, wave, compress.FREQ, compress.PERIODS) / 2
+                            for wave in (gate, current)))
+    return points
+
+
+def dynamic_term(deck, corner, core):
+    """Gain change of the core per V² of main-gate amplitude beyond its DC-swept curve, in dB/V².
+
+    Returns the term, the block's own expansion, the swept curve's at the same
+    amplitudes, and the large main-gate amplitude.
+    """
+    (small, small_out), (large, large_out) = block_points(deck, corner)
     block_db = 20 * math.log10((large_out / large) / (small_out / small))
     swept = core.harmonics(np.array([small, large]))[0] / np.array([small, large])
     swept_db = 20 * math.log10(swept[1] / swept[0])
