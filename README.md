@@ -73,7 +73,8 @@ lists what is not met, with its reason.
 ### Linearity and the model
 
 OIP3 is judged on the describing-function model (molpad/model.py). The model
-bench sweeps a gain-stage segment with its cascode and one side of the drawn
+bench sweeps one side of the gain stage (every segment that the code turns on,
+each with its cascode, through the stage's bias pin) and one side of the drawn
 core at the bias that the whole circuit sets at each corner, fits the knees of
 each gm1 curve, and cascades both stages with the couplings of an AC run, so
 the describing functions add only the compression. A term measured on the core
@@ -159,8 +160,8 @@ doc/output_stage.png.
 `make crossings` and `make stress` run the crossings and the device-stress
 sweep, outside CI, from benches/crossings.toml.
 
-`make gmsweep CORNER=ss` sweeps a gain-stage segment with its cascode and one
-side of the drawn core at the bias that the whole circuit sets at that corner,
+`make gmsweep CORNER=ss` sweeps one side of the gain stage (the segments on at
+the code, with their cascodes) and one side of the drawn core at the bias that the whole circuit sets at that corner,
 and prints gm1 of the main, auxiliary and their sum, the knees, gm3 at the bias
 and beta, with a plot in build/gmsweep/CORNER/gm1.png. `make model CORNER=ss`
 runs the model bench of CI at one corner and prints the model's compression
