@@ -66,12 +66,7 @@ def build(deck):
     extra = dynamic_factor(term[0])
     first, second = gmsweep.stages(corner, swept, extra)
     exact = (model.SweptStage(swept["gain_stage"]), model.SweptStage(swept["core_sum"], extra=extra))
-    return corner, (first, second), chain(corner, first, second), chain(corner, *exact), term
-
-
-def swept_gain_stage(deck):
-    swing, current = measure.read_columns(deck.folder / "gain_stage.txt", 2)
-    return model.Sweep(swing, current)
+    return corner, (first, second), chain(corner, first, second), chain(corner, *exact), term, swept
 
 
 def at_3dbm(path):
@@ -97,7 +92,7 @@ def main():
     folder = Path(environment.get("SIGNOFF_DIR", "."))
     deck = gmsweep.Deck(folder, environment)
     try:
-        corner, (first, second), eq8, fourier, term = build(deck)
+        corner, (first, second), eq8, fourier, term, swept = build(deck)
     except BiasError as error:
         print(f"{error}, so no figures")
         return 0
@@ -110,7 +105,7 @@ def main():
 
     # gain steps from the unit counts, and their mismatch from the kit's Pelgrom
     # coefficients; a threshold shift moves a segment's gm by gm2/gm1 per volt
-    segment = swept_gain_stage(deck)
+    segment = swept["gain_stage"]
     sensitivity = float(np.interp(0.0, segment.swing, np.gradient(segment.gm1, segment.swing))) / first.g1
     steps_model = model.nominal_steps_db()
     sigmas = model.step_sigmas_db(model.segment_areas(), sensitivity)
