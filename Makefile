@@ -1,13 +1,16 @@
+SHELL := /bin/bash
 CORNER ?= tt
 GAIN ?= 7
+JOBS ?= 4
 SAMPLES ?= 30
 CONFIG := signoff/molpad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CROSSINGS := ff_hot_low,ff_hot_high,ss_bcs,ff_wcs
-STRESS_SWEEP := signoff sim benches/crossings.toml stress --corner ff,ff_hot_high -j 2 --out build/stress/sweep
-STRESS_START := signoff sim benches/crossings.toml stress --corner tt,ss,ss_hot,ff_hot_low,ss_bcs,ff_wcs --at sweep=0 -j 2 --out build/stress/start
+SIM_OUT = build/sim/$(CORNER)_code_$(GAIN)
+STRESS_RUN = signoff sim benches/crossings.toml stress --corner $(STRESS_CORNERS) -j $(JOBS) --out build/stress/sweep
 VALUES ?= build/signoff/molpad/spec/values.csv
+CORE_REPORT ?= build/signoff/output_stage/report.json
 CURVES := build/curves
 GM1 ?= build/gmsweep/tt/gm1.csv
 TWOTONE ?= results/twotone.csv
@@ -20,17 +23,55 @@ DYNAMIC_RUN = signoff sim benches/records.toml dynamic --corner $(CORNER) --out 
 
 .PHONY: sim compress mc crossings stress test pytest signoff pending twotone layout plots lvs pex gmsweep model dynamic datasheet curves
 
-# S-parameters and gain at one code, then power at 3 dBm out
-sim:
-	signoff sim $(CONFIG) sparams --corner $(CORNER) --at code=$(GAIN)
-	signoff sim $(CONFIG) compress --corner $(CORNER) --at code=$(GAIN)
+# Argument checks
+# They run while make reads this file, so a bad GAIN or CORNER stops make
+# before any layout is drawn or any folder is emptied.
+GOALS := $(or $(MAKECMDGOALS),sim)
 
-compress:
+ifneq ($(filter sim,$(GOALS)),)
+  ifneq ($(words $(GAIN)):$(filter 0 1 2 3 4 5 6 7,$(GAIN)),1:$(strip $(GAIN)))
+    $(error GAIN=$(GAIN) is not a gain code, which is an integer from 0 to 7)
+  endif
+endif
+
+ifneq ($(filter sim compress twotone gmsweep model dynamic,$(GOALS)),)
+  corner_check := $(shell $(PYTHON) -m molpad.configuration $(CONFIG) --check '$(CORNER)' 2>&1)
+  ifneq ($(.SHELLSTATUS),0)
+    $(error $(corner_check))
+  endif
+endif
+
+ifneq ($(filter stress,$(GOALS)),)
+  STRESS_CORNERS := $(shell $(PYTHON) -m molpad.configuration benches/crossings.toml 2>&1)
+  ifneq ($(.SHELLSTATUS),0)
+    $(error $(STRESS_CORNERS))
+  endif
+endif
+
+# S-parameters and gain at one code, then power at 3 dBm out. signoff sim
+# judges every row at the code given, so below code 7 a code-7 row reads
+# missed. molpad.sim_status passes such a miss and nothing else, and a bench
+# that did not run still fails.
+sim: layout
+	@rm -rf $(SIM_OUT) && mkdir -p $(SIM_OUT)
+	@set -o pipefail; \
+	for bench in sparams compress; do \
+	  [ $(GAIN) -eq 7 ] || $(PYTHON) -m molpad.sim_status --bench $$bench --code $(GAIN) --explain || exit 1; \
+	  command="signoff sim $(CONFIG) $$bench --corner $(CORNER) --at code=$(GAIN) --out $(SIM_OUT)/$$bench"; \
+	  echo "$$command"; \
+	  $$command 2>&1 | tee $(SIM_OUT)/$$bench.txt; status=$$?; \
+	  if [ $$status -ne 0 ]; then \
+	    [ $(GAIN) -lt 7 ] || exit $$status; \
+	    $(PYTHON) -m molpad.sim_status $(SIM_OUT)/$$bench.txt --bench $$bench --code $(GAIN) --status $$status || exit 1; \
+	  fi; \
+	done
+
+compress: layout
 	signoff sim $(CONFIG) compress --corner $(CORNER)
 
 # Mismatch at tt, then the same bench with no mismatch on the drawn core and on
 # the schematic, so that what the layout alone costs shows apart.
-mc:
+mc: layout
 	@mkdir -p results build
 	signoff sim $(CONFIG) steps --corner tt --samples $(SAMPLES) --out build/mc > build/mc.txt
 	signoff sim $(CONFIG) steps --corner tt --samples 0 --schematic --out build/mc_schematic > build/mc_schematic.txt
@@ -46,38 +87,41 @@ mc:
 	@cat results/mc.md
 
 # Shortest benches at the crossings of the ranges, outside CI
-crossings:
+crossings: layout
 	@status=0; \
 	for bench in sparams compress powerup; do \
-	  echo "signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 2 --out build/crossings/$$bench"; \
-	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 2 --out build/crossings/$$bench || status=1; \
+	  echo "signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/$$bench"; \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/$$bench || status=1; \
 	done; \
 	exit $$status
 
-stress:
+# Every corner and crossing swept from 3 dBm to 1 dB compression, outside CI
+stress: layout
 	rm -rf build/stress
-	$(STRESS_SWEEP)
-	$(STRESS_START)
-	$(PYTHON) -m molpad.stress_report build/stress/sweep build/stress/start --output results/stress.md \
-	  --command "$(STRESS_SWEEP)" --command "$(STRESS_START)"
+	$(STRESS_RUN)
+	$(PYTHON) -m molpad.stress_report build/stress/sweep --output results/stress.md --command "$(STRESS_RUN)"
 
 # Two tones at one corner, recorded with any failed point. The commit is read
 # before the run so that the record being rewritten does not mark it dirty.
-twotone:
+twotone: layout
 	@commit=$$(git describe --always --dirty); status=0; \
 	rm -rf build/twotone/$(CORNER); \
 	echo "$(TWOTONE_RUN)"; $(TWOTONE_RUN) || status=$$?; \
 	$(PYTHON) -m molpad.twotone_report build/twotone/$(CORNER) --commit $$commit \
 	  --command "make twotone CORNER=$(CORNER)" --command "$(TWOTONE_RUN)" \
 	  --markdown results/twotone.md --csv results/twotone.csv || exit 1; \
-	cat results/twotone.md; exit $$status
+	cat results/twotone.md; \
+	if [ $$status -ne 0 ]; then \
+	  echo "make twotone: signoff sim exited $$status at $(CORNER), and results/twotone.md gives each failed point with its reason"; \
+	fi; \
+	exit $$status
 
 test: pytest layout signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run $$config || exit 1; \
@@ -93,6 +137,7 @@ layout:
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/output_stage.tcl > magic.log 2>&1
+	@test -s build/layout/output_stage.gds || { echo "make layout: Magic wrote no output_stage.gds; see build/layout/magic.log"; exit 1; }
 
 # picture of the drawn core for the docs
 plots: layout
@@ -105,42 +150,45 @@ pex: layout
 	signoff extract signoff/output_stage.toml output_stage
 
 # Curves at tt for the datasheet, each run with its command and commit in run.txt
-curves:
+define curve_run
+@commit=$$(git describe --always --dirty); \
+echo "$(1)"; $(1) && \
+{ echo "$(1)"; echo $$commit; } > $(2)
+endef
+
+curves: layout
 	rm -rf $(CURVES)
-	$(MAKE) $(CURVES)/gain/run.txt $(CURVES)/compression/run.txt
+	$(call curve_run,$(GAIN_CURVES),$(CURVES)/gain/run.txt)
+	$(call curve_run,$(COMPRESSION_CURVE),$(CURVES)/compression/run.txt)
 
-$(CURVES)/gain/run.txt:
-	$(MAKE) layout
-	@commit=$$(git describe --always --dirty); \
-	echo "$(GAIN_CURVES)"; $(GAIN_CURVES) && \
-	{ echo "$(GAIN_CURVES)"; echo $$commit; } > $@
+$(CURVES)/gain/run.txt: | layout
+	$(call curve_run,$(GAIN_CURVES),$@)
 
-$(CURVES)/compression/run.txt:
-	$(MAKE) layout
-	@commit=$$(git describe --always --dirty); \
-	echo "$(COMPRESSION_CURVE)"; $(COMPRESSION_CURVE) && \
-	{ echo "$(COMPRESSION_CURVE)"; echo $$commit; } > $@
+$(CURVES)/compression/run.txt: | layout
+	$(call curve_run,$(COMPRESSION_CURVE),$@)
 
-# from the last signoff run of signoff/molpad.toml, results/ and the curves
+# from the last signoff runs of both configurations, results/ and the curves
 datasheet: $(CURVES)/gain/run.txt $(CURVES)/compression/run.txt
-	$(PYTHON) -m molpad.datasheet --values $(VALUES) --curves $(CURVES) --gm1 $(GM1) --twotone $(TWOTONE) --output doc/datasheet.md
+	$(PYTHON) -m molpad.datasheet --values $(VALUES) --core-report $(CORE_REPORT) --curves $(CURVES) --gm1 $(GM1) \
+	  --twotone $(TWOTONE) --output doc/datasheet.md
 
 # gm1 curves, knees and beta of both stages at the corner's own bias
-gmsweep:
+gmsweep: layout
 	rm -rf build/gmsweep/$(CORNER)
 	$(GMSWEEP_RUN)
 	@cp build/gmsweep/$(CORNER)/spec/gmsweep/$(CORNER)/gm1.csv build/gmsweep/$(CORNER)/spec/gmsweep/$(CORNER)/gm1.png build/gmsweep/$(CORNER)/
 	@tail -n +1 build/gmsweep/$(CORNER)/spec/gmsweep/$(CORNER)/command.log
 	@echo "gm1 curves in build/gmsweep/$(CORNER)/gm1.csv and gm1.png"
 
-# the model bench of CI at one corner, then its compression and IM3 against power
-model:
+# the model bench of CI at one corner (its rows hold at code 7), then its
+# compression and IM3 against power
+model: layout
 	rm -rf build/model/$(CORNER)
 	$(MODEL_RUN)
-	@cat build/model/$(CORNER)/spec/model/$(CORNER)_code_$(GAIN)/model_table.txt
+	@cat build/model/$(CORNER)/spec/model/$(CORNER)_code_7/model_table.txt
 
 # where the output core parts from its swept curve, one mechanism at a time
-dynamic:
+dynamic: layout
 	rm -rf build/dynamic/$(CORNER)
 	$(DYNAMIC_RUN)
 	@sed -n "/main-gate amplitude/,/DC-swept/p" build/dynamic/$(CORNER)/spec/dynamic/$(CORNER)/command.log

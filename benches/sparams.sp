@@ -45,6 +45,14 @@ if (idd_ma > 0.5*idd_budget_ma) & (idd_ma < 1.5*idd_budget_ma) & (idd2_ma > 0.5*
   meas sp gain_db find vdb(s_2_1) at=2.44e9
   meas sp s11_db find vdb(s_1_1) at=2.44e9
   meas sp s22_db find vdb(s_2_2) at=2.44e9
+  * differential output impedance seen from the load, at the band edges
+  let zout = 100*(1 + s_2_2)/(1 - s_2_2)
+  let zout_r = real(zout)
+  let zout_x = imag(zout)
+  meas sp zout_r_2400_ohm find zout_r at=2.40e9
+  meas sp zout_x_2400_ohm find zout_x at=2.40e9
+  meas sp zout_r_2480_ohm find zout_r at=2.48e9
+  meas sp zout_x_2480_ohm find zout_x at=2.48e9
   let k_min = vecmin(k)
   let k_cm_min = vecmin(kcm)
   let delta_max = vecmax(delta)

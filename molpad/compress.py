@@ -18,7 +18,15 @@ from molpad.bench import ROOT, BiasError, check_budget, run_deck
 FREQ = 2.44e9
 PERIODS = 16
 SMALL_EMF = 0.016
+SOURCE_OHM = 100.0
 MODES = {"on": 1, "off": 0}
+
+
+def available_dbm(emf_peak, source_ohm=SOURCE_OHM):
+    """Available power of a sine source of this peak EMF behind source_ohm, in dBm."""
+    if not emf_peak > 0:
+        raise measure.MeasureError(f"no drive ({emf_peak!r} V)")
+    return 10.0 * math.log10(emf_peak ** 2 / (8.0 * source_ohm) / 1e-3)
 
 
 def measure_mode(run, mode, small_emf=SMALL_EMF):
@@ -105,10 +113,14 @@ def figures(columns, emf, vdd, vdd2):
     window = time >= time[-1] - span
     tone = measure.amplitude(time, vout, FREQ, PERIODS)
     sources = (source_p[window], source_n[window])
+    supply, supply2 = measure.mean(time, idd, span), measure.mean(time, idd2, span)
     return {
         "pout_dbm": measure.dbm(tone),
         "gain_db": measure.gain_db(tone, emf),
-        "power_mw": 1e3 * (vdd * measure.mean(time, idd, span) + vdd2 * measure.mean(time, idd2, span)),
+        "drive_dbm": available_dbm(emf),
+        "idd_ma": 1e3 * supply,
+        "idd2_ma": 1e3 * supply2,
+        "power_mw": 1e3 * (vdd * supply + vdd2 * supply2),
         "main_vd_min_v": min(side.min() for side in sources),
         "lv_vds_peak_v": max(side.max() for side in sources),
         "hv_drain_peak_v": max(drain_p[window].max(), drain_n[window].max()),
@@ -132,6 +144,8 @@ def main():
     summary |= {key: on_large[key] for key in on_large if key.endswith("_v")}
     summary["power_mw"] = on_large["power_mw"]
     summary["idd_op_ma"], summary["idd2_op_ma"] = on_large["idd_op_ma"], on_large["idd2_op_ma"]
+    summary["drive_dbm"] = on_large["drive_dbm"]
+    summary["idd_3dbm_ma"], summary["idd2_3dbm_ma"] = on_large["idd_ma"], on_large["idd2_ma"]
     summary["transients"] = run.count
     for name, value in summary.items():
         print(f"{name} = {value:.5g}")

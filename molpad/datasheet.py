@@ -1,4 +1,4 @@
-"""Writes doc/datasheet.md from the last sign-off run, the recorded results and the curve runs."""
+"""Writes doc/datasheet.md from the last sign-off runs, the recorded results and the curve runs."""
 
 import argparse
 import csv
@@ -12,7 +12,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from molpad import plots
+from molpad import configuration, plots
 from molpad.bench import ROOT
 
 LIMITS = ROOT / "signoff" / "molpad.limits.toml"
@@ -27,12 +27,19 @@ CORE_PICTURE = "output_stage.png"
 GENERATOR = "molpad/datasheet.py"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 SIGNOFF_COMMAND = "signoff run signoff/molpad.toml"
+CORE_COMMAND = "signoff run signoff/output_stage.toml"
+CORE_AREA = "output_stage.area_um2"
+STRESS_CONFIG = "benches/crossings.toml"
 LATER_CROSSINGS = "After the iaux temperature law"
 STRETCH_OIP3_DBM = 18.0
 
 
 class DatasheetError(RuntimeError):
     """An input of the datasheet that is missing, garbled or from another run."""
+
+
+class Missing(Exception):
+    """A figure whose input is missing. The datasheet prints its reason in place of a number."""
 
 
 @dataclass(frozen=True)
@@ -301,6 +308,179 @@ def steps_by_corner(values, corners):
         if len(found) != 7:
             raise DatasheetError(f"values.csv has {len(found)} steps at {corner}, not 7")
     return {corner: steps[corner] for corner in corners if corner in steps}
+
+
+# figures for integration
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+# (figure, unit, bench, code, printed names); two names are the real and imaginary part
+INTEGRATION_FIGURES = (
+    ("S11 at 2.44 GHz, code 0", "dB", "sparams", 0, ("s11_db",)),
+    ("S11 at 2.44 GHz, code 7", "dB", "sparams", 7, ("s11_db",)),
+    ("Output impedance at 2.40 GHz, code 7", "ohm", "sparams", 7, ("zout_r_2400_ohm", "zout_x_2400_ohm")),
+    ("Output impedance at 2.48 GHz, code 7", "ohm", "sparams", 7, ("zout_r_2480_ohm", "zout_x_2480_ohm")),
+    ("Available source power for 3 dBm out, code 7", "dBm", "compress", 7, ("drive_dbm",)),
+    ("vdd current at 3 dBm out, code 7", "mA", "compress", 7, ("idd_3dbm_ma",)),
+    ("vdd2 current at 3 dBm out, code 7", "mA", "compress", 7, ("idd2_3dbm_ma",)),
+    ("vdd current at idle, code 7", "mA", "compress", 7, ("idd_op_ma",)),
+    ("vdd2 current at idle, code 7", "mA", "compress", 7, ("idd2_op_ma",)),
+)
+
+
+def run_log(spec, bench, corner, code):
+    """The log of one bench run in the spec folder of a signoff run: run.log of a deck, command.log of a command."""
+    folder = Path(spec) / bench
+    prefix = f"{corner}_code_"
+    found = []
+    for path in folder.glob(f"{prefix}*"):
+        try:
+            if float(path.name[len(prefix):]) == code:
+                found.append(path)
+        except ValueError:
+            continue
+    if not found:
+        raise Missing(f"no {bench} run at {corner} code {code}")
+    if len(found) > 1:
+        raise DatasheetError(f"{len(found)} {bench} runs at {corner} code {code} under {folder}")
+    for name in ("run.log", "command.log"):
+        if (found[0] / name).is_file():
+            return found[0] / name
+    raise Missing(f"{found[0]} holds no run.log or command.log")
+
+
+def log_figures(path):
+    """Every 'name = number' line of a bench log, by name."""
+    figures = {}
+    for line_number, line in enumerate(Path(path).read_text(errors="replace").splitlines(), 1):
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise DatasheetError(f"{path} line {line_number}: {text!r} under {name} is not a number") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path} line {line_number}: {name} is {text}")
+        if figures.get(name, value) != value:
+            raise DatasheetError(f"{path} prints {name} twice, as {number(figures[name])} and {number(value)}")
+        figures[name] = value
+    return figures
+
+
+def bench_figure(spec, bench, corner, code, names):
+    """The named figures of one run, in order."""
+    path = run_log(spec, bench, corner, code)
+    figures = log_figures(path)
+    absent = [name for name in names if name not in figures]
+    if absent:
+        raise Missing(f"the {bench} run at {corner} code {code} printed no {', '.join(absent)}")
+    return [figures[name] for name in names]
+
+
+def impedance(real, imaginary):
+    sign = "-" if imaginary < 0 else "+"
+    return f"{real:.1f} {sign} j{abs(imaginary):.1f}"
+
+
+def bench_cell(spec, bench, corner, code, names):
+    try:
+        values = bench_figure(spec, bench, corner, code, names)
+    except Missing as reason:
+        return f"missing ({reason})"
+    return impedance(*values) if len(values) == 2 else f"{values[0]:.2f}"
+
+
+def rated_power(text, path):
+    """Least output power at which a device reaches its rating, by corner, from the stress summary."""
+    header, rows = table_with(text, "1 dB compression (dBm)", path)
+    suffix = " at rating (dBm)"
+    classes = [name for name in header if name.endswith(suffix)]
+    if not classes or "Corner" not in header:
+        raise DatasheetError(f"{path}: the summary has no corner or no class at its rating")
+    rated = {}
+    for row in rows:
+        reached = []
+        for name in classes:
+            cell = row.get(name, "")
+            if cell == "not reached":
+                continue
+            if cell.startswith("below "):
+                reached.append((-math.inf, f"{cell} dBm", name[:-len(suffix)]))
+                continue
+            try:
+                reached.append((float(cell), f"{float(cell):.2f} dBm", name[:-len(suffix)]))
+            except ValueError:
+                raise DatasheetError(f"{path}: {cell!r} under {name!r} is not a power") from None
+        if reached:
+            _, power, device = min(reached)
+            rated[row["Corner"]] = f"{power} ({device})"
+        else:
+            rated[row["Corner"]] = f"not reached up to 1 dB compression ({row['1 dB compression (dBm)']} dBm)"
+    return rated
+
+
+def core_area(path):
+    """Area of the drawn core and the run that gave it, from the report of its own signoff run."""
+    path = Path(path)
+    if not path.is_file():
+        raise Missing(f"{path} is missing; run `{CORE_COMMAND}`")
+    try:
+        report = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    area = report.get("figures", {}).get(CORE_AREA)
+    if area is None:
+        raise Missing(f"{path} gives no {CORE_AREA}")
+    if isinstance(area, bool) or not isinstance(area, (int, float)) or not math.isfinite(area) or area <= 0:
+        raise DatasheetError(f"{path}: {CORE_AREA} is {area!r}")
+    try:
+        commit = run_commit(report)
+    except DatasheetError as error:
+        raise Missing(f"{path} is from another version of the sources ({error})") from None
+    return area, f"`{CORE_COMMAND}` (verdict {report.get('verdict', '')}) on the sources of commit {commit}"
+
+
+def integration_section(spec, corners, signoff_run, stress_text, stress_path, core_report):
+    """Lines of the section that gives the figures an integrator asks for, each with its run."""
+    lines = ["## Figures for integration", ""]
+    lines.append("Each figure names its run in the Run column, and a figure whose run is missing says why in "
+                 "place of a number. The output impedance is differential, at outp and outn with the input "
+                 "port terminated in 100 ohm. The available source power is that of the 100 ohm differential "
+                 "source in the compression bench at its 3 dBm landing run with DS on.")
+    lines.append("")
+    rows = []
+    for title, unit, bench, code, names in INTEGRATION_FIGURES:
+        rows.append((title, unit, *(bench_cell(spec, bench, corner, code, names) for corner in corners), "A"))
+    lines.append(markdown_table(("Figure", "Unit", *corners, "Run"), rows))
+    lines.append("")
+
+    stress_sentence, stress_commands = run_sentence(stress_text, stress_path)
+    rated = rated_power(stress_text, stress_path)
+    stress_corners = configuration.corner_names(STRESS_CONFIG)
+    lines.append("Rated output power, the least single-tone output power at code 7 at which a device reaches "
+                 "its rating, from the summary of results/stress.md (run B):")
+    lines.append("")
+    lines.append(markdown_table(("Corner", "Rated output power (device class)"),
+                                [(corner, rated.get(corner, f"missing (the summary has no sweep at {corner})"))
+                                 for corner in stress_corners]))
+    lines.append("")
+    try:
+        area, core_run = core_area(core_report)
+        area_text = f"{area:.0f} um2"
+    except Missing as reason:
+        area_text, core_run = f"missing ({reason})", f"`{CORE_COMMAND}`"
+    lines.append(f"Area of the drawn core (output_stage, {CORE_AREA}): {area_text} (run C).")
+    lines.append("")
+    lines.append("Runs:")
+    lines.append("")
+    lines.append(f"- A: {signoff_run}")
+    lines.append(f"- B: results/stress.md. {stress_sentence} Its commands: "
+                 + ", ".join(f"`{command}`" for command in stress_commands) + ".")
+    lines.append(f"- C: {core_run}")
+    lines.append("")
+    return lines
 
 
 # design files
@@ -616,6 +796,11 @@ def write(args):
             "signoff/pending lists.")
         add("")
 
+    signoff_run = (f"`{SIGNOFF_COMMAND}` (signoff {report.get('version', '')}, verdict {report.get('verdict', '')}) "
+                   f"on the sources of commit {signoff_commit}")
+    text.extend(integration_section(values_path.parent, corner_names, signoff_run, stress_text, stress_path,
+                                    args.core_report))
+
     add("## Integration")
     add("")
     balun = spice_params(BALUN)
@@ -645,6 +830,7 @@ def write(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--values", default="build/signoff/molpad/spec/values.csv")
+    parser.add_argument("--core-report", default="build/signoff/output_stage/report.json")
     parser.add_argument("--curves", default="build/curves")
     parser.add_argument("--gm1", default="build/gmsweep/tt/gm1.csv")
     parser.add_argument("--twotone", default="results/twotone.csv")

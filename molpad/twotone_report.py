@@ -67,6 +67,8 @@ def model_columns(record):
 def load(folder):
     """The one twotone.json under folder, checked."""
     paths = sorted(Path(folder).glob("**/twotone.json"))
+    if not paths:
+        raise ReportError(f"the run under {folder} stopped before it measured any point (no twotone.json)")
     if len(paths) != 1:
         raise ReportError(f"{len(paths)} twotone.json files under {folder}, not one")
     try:
@@ -189,12 +191,17 @@ def main(arguments=None):
     parser.add_argument("--markdown", required=True)
     parser.add_argument("--csv", required=True)
     options = parser.parse_args(arguments)
-    record = load(options.folder)
-    extra = model_columns(record)
-    titles = {"model_im3_dbm": "Model IM3 (dBm)", "model_oip3_dbm": "Model OIP3 (dBm)"}
-    texts = {options.markdown: render(record, options.command, options.commit,
-                                      [(titles[name], values) for name, values in extra]),
-             options.csv: csv_text(record, options.command, options.commit, extra)}
+    try:
+        record = load(options.folder)
+        extra = model_columns(record)
+        titles = {"model_im3_dbm": "Model IM3 (dBm)", "model_oip3_dbm": "Model OIP3 (dBm)"}
+        texts = {options.markdown: render(record, options.command, options.commit,
+                                          [(titles[name], values) for name, values in extra]),
+                 options.csv: csv_text(record, options.command, options.commit, extra)}
+    except (ReportError, ValueError) as error:
+        print(f"twotone_report: {error}, so {options.markdown} and {options.csv} were left as they were",
+              file=sys.stderr)
+        return 1
     for path, text in texts.items():
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         Path(path).write_text(text)

@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from molpad import compress, measure, search
@@ -78,3 +79,44 @@ def test_swapped_modes_swap_the_sign_of_the_benefit():
     swapped = compress.summarise({mode: compress.measure_mode(Synthetic(swapped_curves), mode) for mode in ("on", "off")})
     assert straight["ds_gain_db"] > 0.3
     assert swapped["ds_gain_db"] == pytest.approx(-straight["ds_gain_db"], abs=0.03)
+
+
+# drive and supply currents at the 3 dBm point
+
+def test_available_power_of_the_source():
+    # 2 V peak behind 100 ohm gives 5 mW into a matched load
+    assert compress.available_dbm(2.0) == pytest.approx(10 * math.log10(5.0), abs=1e-9)
+    assert compress.available_dbm(0.2) == pytest.approx(10 * math.log10(0.05), abs=1e-9)
+    with pytest.raises(measure.MeasureError):
+        compress.available_dbm(0.0)
+
+
+def waveforms(out_peak, idd, idd2, ripple=0.004, count=4000):
+    """The eleven columns of compress_tran.sp for a clean tone and supplies with a ripple at the tone."""
+    time = np.linspace(0, 16e-9, count)
+    tone = np.sin(2 * math.pi * compress.FREQ * time)
+    flat = np.ones_like(time)
+    return (time, out_peak * tone, idd + ripple * tone, idd2 - ripple * tone, 2.5 + tone, 2.5 - tone,
+            1.2 + 0.1 * tone, 1.2 - 0.1 * tone, 0.6 + 0.2 * tone, 0.6 - 0.2 * tone, 1.9 * flat)
+
+
+def test_figures_at_a_known_tone():
+    figures = compress.figures(waveforms(math.sqrt(0.2), 0.0196, 0.0118), 0.3, 1.2, 2.5)
+    assert figures["drive_dbm"] == pytest.approx(10 * math.log10(0.1125), abs=1e-9)
+    assert figures["pout_dbm"] == pytest.approx(0.0, abs=0.01)
+    assert figures["drive_dbm"] == pytest.approx(figures["pout_dbm"] - figures["gain_db"], abs=1e-9)
+    assert figures["idd_ma"] == pytest.approx(19.6, abs=0.01)
+    assert figures["idd2_ma"] == pytest.approx(11.8, abs=0.01)
+    assert figures["power_mw"] == pytest.approx(1.2 * 19.6 + 2.5 * 11.8, abs=0.02)
+
+
+def test_swapped_supplies_swap_their_currents():
+    straight = compress.figures(waveforms(math.sqrt(0.2), 0.0196, 0.0118), 0.3, 1.2, 2.5)
+    swapped = compress.figures(waveforms(math.sqrt(0.2), 0.0118, 0.0196), 0.3, 1.2, 2.5)
+    assert (swapped["idd_ma"], swapped["idd2_ma"]) == pytest.approx((straight["idd2_ma"], straight["idd_ma"]), abs=1e-3)
+
+
+def test_a_short_waveform_fails():
+    columns = [column[:200] for column in waveforms(math.sqrt(0.2), 0.0196, 0.0118)]
+    with pytest.raises(measure.MeasureError):
+        compress.figures(columns, 0.3, 1.2, 2.5)

@@ -133,3 +133,22 @@ def test_a_failed_or_short_model_fails(run, model):
     record["model"] = model
     with pytest.raises((twotone_report.ReportError, ValueError)):
         twotone_report.model_columns(record)
+
+
+@pytest.mark.parametrize("damage", ["none", "model"])
+def test_a_failed_run_ends_in_one_line_and_leaves_the_record(run, tmp_path, capsys, damage):
+    if damage == "none":
+        next(run.glob("**/twotone.json")).unlink()
+    else:
+        path = next(run.glob("**/twotone.json"))
+        record = json.loads(path.read_text())
+        record["model"] = {"failed": "RuntimeError: no sweep"}
+        path.write_text(json.dumps(record))
+    markdown, table = tmp_path / "twotone.md", tmp_path / "twotone.csv"
+    markdown.write_text("kept\n")
+    status = twotone_report.main([str(run), "--command", "make twotone", "--commit", "abc1234",
+                                  "--markdown", str(markdown), "--csv", str(table)])
+    error = capsys.readouterr().err
+    assert status == 1
+    assert len(error.splitlines()) == 1 and "left as they were" in error
+    assert markdown.read_text() == "kept\n" and not table.exists()
