@@ -26,6 +26,20 @@ auxiliary and hv cascode devices and is drawn in Magic (doc/output_stage.png).
 output_coupling holds the gate coupling capacitors, the gate feeds and the bias
 decoupling, and stays schematic with the other blocks.
 
+## Getting started
+
+Two commands cover day-to-day work. `make sim CORNER=tt GAIN=7` draws the
+output core and runs the S-parameters and the 3 dBm compression at one corner
+and gain code. `make test` is what CI runs. Both need `signoff`, ngspice, Magic
+and Netgen, the IHP SG13G2 kit under $PDK_ROOT, and Python 3.11 or later with
+numpy. `make test` also needs KLayout, patch, scipy, matplotlib and pytest.
+`.ci/run` installs make, patch and the Python packages.
+
+| Command | Time on 8 cores |
+|---|---|
+| `make sim CORNER=tt GAIN=7` | 3 min 19 s on a fresh clone of commit 8812677, because each bench runs one simulation at a time |
+| `make test` | 13 min 52 s, the last measured CI run of `.ci/run` |
+
 ## Results
 
 Each figure comes from the netlist named in the Source column: the extracted
@@ -132,33 +146,47 @@ high-supply case is kept in CI as the fifth corner.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design
-machine, together with ngspice, Magic, Netgen, KLayout and the IHP SG13G2
-kit under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is on the pending list, and is
-not a sign-off.
+`signoff` is the sign-off command installed on the design machine. Only a last
+line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is on the pending list, and is not a sign-off.
 
 ## Commands
 
+Every target that simulates the drawn core builds it first with `make layout`
+(about 1 s). CORNER must be a corner of signoff/molpad.toml (tt, ss, ss_hot,
+ff or ff_hot_high) and GAIN an integer from 0 to 7. make checks both before it
+builds or runs anything, and refuses a bad value with a one-line reason.
+
 `make sim CORNER=tt GAIN=7` runs S-parameters, gain and the 3 dBm compression
-and power at one corner and one gain code.
+and power at one corner and one gain code, into build/sim/CORNER_code_GAIN.
+Below code 7, signoff still judges every row against its own limit, and those
+limits hold at code 7 (and at codes 0 and 7 for Rollett K). make sim says so
+before each bench. A row that does not hold at the code given may read missed,
+and make sim lists it and still exits 0. Any other miss fails, and so does a
+row that was not measured, which is how signoff reports a bench that crashed
+or printed no figure. For example, `make sim CORNER=tt GAIN=0` lists the gain
+row as missed against its code-7 limit and exits 0.
 
 `make test` passes the tests: the Python tests, the layout built from its
 script, `signoff run` on every configuration in signoff/ with its time, and
 the pending list.
 
-`make compress CORNER=ss` runs the compression bench alone. `make mc` runs the
-30 fixed-seed mismatch samples of the gain steps at tt, which also print the
-pseudo-differential balance at code 7 (balance_db and balance_deg, with their
-sigma), then the same bench with no mismatch on the schematic, and writes both
-to results/mc.md with the commit.
+`make compress CORNER=ss` runs the compression bench alone, at code 7.
+`make mc` runs the 30 fixed-seed mismatch samples of the gain steps at tt,
+which also print the pseudo-differential balance at code 7 (balance_db and
+balance_deg, with their sigma), then the same bench with no mismatch on the
+schematic, and writes both to results/mc.md with the commit.
 
 `make layout` draws the output core in Magic into build/layout/, `make lvs`
 checks its DRC and LVS, `make pex` extracts it and `make plots` redraws
 doc/output_stage.png.
 
-`make crossings` and `make stress` run the crossings and the device-stress
-sweep, outside CI, from benches/crossings.toml.
+`make crossings` runs the shortest benches at the crossings of
+benches/crossings.toml, outside CI. `make stress` sweeps every corner of
+signoff/molpad.toml and every crossing (tt, ss, ss_hot, ff, ff_hot_high,
+ff_hot_low, ss_bcs and ff_wcs) from 3 dBm to 1 dB compression with two tones
+at 0 dBm, and writes results/stress.md. It is long and runs outside CI. Both
+pass JOBS to signoff's -j (4 by default, as in `make stress JOBS=8`).
 
 `make gmsweep CORNER=ss` sweeps one side of the gain stage (the segments on at
 the code, with their cascodes) and one side of the drawn core at the bias that the whole circuit sets at that corner,
@@ -171,19 +199,26 @@ doc/dynamic-term.md.
 `make twotone CORNER=ss` runs the 2.42/2.46 GHz two-tone transient of the whole
 circuit at seven tone powers from -12 to 0 dBm, beside the model's IM3, and
 writes results/twotone.md and results/twotone.csv with any failed point. It
-gates nothing and takes about 4 minutes on four cores.
+gates nothing and takes about 4 minutes on four cores. A run that stops before
+its first point leaves both records as they were, and make twotone ends with
+one line that gives the reason.
 
 `make datasheet` writes doc/datasheet.md and its plots from the last
-`signoff run signoff/molpad.toml` in build/signoff/molpad, the records in
-results/ and `make curves`, which runs the gain curves and the compression
-sweep at tt. benches/records.toml and benches/datasheet.toml hold the benches
-that these targets run outside CI.
+`signoff run signoff/molpad.toml` in build/signoff/molpad, the last
+`signoff run signoff/output_stage.toml` in build/signoff/output_stage (the
+core's area), the records in results/ and `make curves`, which runs the gain
+curves and the compression sweep at tt. benches/records.toml and
+benches/datasheet.toml hold the benches that these targets run outside CI.
+The figures for integration come from the logs of the sparams and compress
+runs (S11, output impedance, source power and supply currents) and from the
+summary of results/stress.md (rated output power). A figure whose run is
+missing is printed as missing, with its reason.
 
 | Bench | What it measures |
 |---|---|
-| sparams | S-parameters from 0.5 to 8 GHz through ideal baluns, gain, S11, S22 and the least Rollett K |
+| sparams | S-parameters from 0.5 to 8 GHz through ideal baluns, gain, S11, S22, the differential output impedance at 2.40 and 2.48 GHz and the least Rollett K |
 | steps | Gain at 2.44 GHz at every code, the seven steps and the balance of the drains at code 7 |
-| compress | Small-drive gain and the 3 dBm drive search with DS on and off, compression, power and peak device voltages |
+| compress | Small-drive gain and the 3 dBm drive search with DS on and off, compression, power, the source power and each supply's current at 3 dBm, and peak device voltages |
 | powerup | Both supply orders, a 10 ms ramp and a start from zero current, then a tone's gain |
 | mode_conversion | Common-mode over differential drain voltage of the drawn core alone at 2.44 GHz |
 | model | Operating point, AC couplings, DC gm sweeps and the dynamic-term block at the corner, the describing-function model, and its own 3 dBm drive search |
@@ -200,7 +235,7 @@ that these targets run outside CI.
 | benches/ | ngspice decks, the decks that the compress and stress commands fill, and the crossings configuration |
 | layout/ | The Magic script that draws output_stage, and the script that plots it |
 | results/ | Records of the runs outside CI: crossings, device stress, mismatch and two tones |
-| molpad/ | Measurement (tone amplitude, gain, compression, IM3, OIP3), the drive search, the bench scripts, the describing-function model (model.py) and the datasheet writer |
+| molpad/ | Measurement (tone amplitude, gain, compression, IM3, OIP3), the drive search, the bench scripts, the describing-function model (model.py), the datasheet writer, and the corner check and code-below-7 verdict that the Makefile uses |
 | signoff/ | molpad.toml, the locked limits it includes, output_stage.toml for the drawn core, and pending |
 | tests/ | Tests of the measurement, model, report and layout code, and tests/faults/ with the planted-bug patches |
 | doc/ | The datasheet, the design review table, the design failure notes, the attempts at stretch rows, the extraction and dynamic-term notes, and the plots |
