@@ -11,7 +11,7 @@ vvdd2 vdd2 0 {vdd2}
 vtankp n1p 0 dc ${level_tank} sin(${level_tank} ${tank} 2.44e9 0 0 0)
 vtankn n1n 0 dc ${level_tank} sin(${level_tank} ${tank} 2.44e9 0 0 180)
 
-xbias vdd vdd2 0 vbias_gain vbias_main iaux vcas2 constant_gm_bias
+xbias vdd vdd2 0 vbias_gain vcas_gain vbias_main iaux vcas2 constant_gm_bias
 xaux vdd 0 iaux dsen vaux aux_bias
 xcouple n1p n1n gmp gmn gap gan vbias_main vaux vcas2 0 output_coupling
 xout gmp gmn gap gan xdp xdn vcas2 0 output_stage

@@ -5,6 +5,11 @@ molpad DC sweeps of the gain stage and one side of the output core at the corner
 .param code=${code} main_share=1 aux_share=${aux_ratio}
 
 vvdd vdd 0 {vdd}
+vvdd2 vdd2 0 {vdd2}
+
+* cascode rail from its own bias cell, which sets it as in the whole circuit
+xbias vdd vdd2 0 spare_gain vcas_gain spare_main iaux spare_cascode constant_gm_bias
+xaux vdd 0 iaux dsen spare_aux aux_bias
 
 * gain stage, both sides from its bias pin, tank nodes held
 vswing swing 0 0
@@ -14,7 +19,7 @@ vtankp n1p 0 ${level_tank}
 vtankn n1n 0 ${level_tank}
 rinp inp 0 50
 rinn inn 0 50
-xgain inp inn n1p n1n g1 g2 g3 g4 g5 g6 g7 vbias_gain vdd 0 gain_stage
+xgain inp inn n1p n1n g1 g2 g3 g4 g5 g6 g7 vbias_gain vcas_gain vdd 0 gain_stage
 
 * output core, p side swept, drains and cascode gate held
 vbias_main bias_main 0 ${bias_main}

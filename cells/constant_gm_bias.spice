@@ -1,5 +1,5 @@
-* constant_gm_bias: constant-gm core, main-idle reference, aux current and cascode bias
-.subckt constant_gm_bias vdd vdd2 vss vbias_gain vbias_main iaux vcas2
+* constant_gm_bias: constant-gm core, main-idle reference, aux current and cascode biases
+.subckt constant_gm_bias vdd vdd2 vss vbias_gain vcas_gain vbias_main iaux vcas2
 
 * main replica, about 1:30 of the w=60u main device
 .param main_rep_w=2u main_rep_i=200u
@@ -21,7 +21,10 @@ xstart_detect start_sense core_n vss vss sg13_lv_nmos w=1u l=0.2u
 xstart_inject core_p start_sense core_n vss sg13_lv_nmos w=1u l=0.2u
 
 * gain replica, one unit finger at 150 uA
-xgain_source vbias_gain core_p vdd vdd sg13_lv_pmos w=32u l=0.5u ng=16
+* The feed is 1.075 times that of a unit, because the fingers sit near 0.45 V of
+* drain under the hv cascodes against 0.6 V on the diode replica, and DIBL takes
+* that much off their current.
+xgain_source vbias_gain core_p vdd vdd sg13_lv_pmos w=34.4u l=0.5u ng=16
 xgain_replica vbias_gain vbias_gain vss vss sg13_lv_nmos w=4u l=0.2u ng=1
 cw_gain vbias_gain vss 50f
 
@@ -61,5 +64,20 @@ xcas_source vcas2 cas_p vdd2 vdd2 sg13_hv_pmos w=16u l=0.5u ng=4    $ 40 uA
 xcas_replica vcas2 vcas2 cas_mid vss sg13_hv_nmos w=2.13u l=0.45u   $ 6 mA in 320u
 xcas_level cas_mid cas_mid vss vss sg13_lv_nmos w=0.56u l=0.13u
 cw_cas vcas2 vss 50f
+
+* gain-stage cascode rail, level shift to vdd2
+* The feed comes from the constant-gm line, so the replica's current follows the
+* fingers' over the corners and the rail keeps the finger drains at the level
+* device's vgs.
+xrail_feed rail_gate core_p vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4  $ 37.5 uA, a quarter unit
+xrail_diode rail_gate rail_gate vss vss sg13_hv_nmos w=8u l=1u      $ low vgs, so the feed keeps its headroom at ss
+xrail_sink rail_p rail_gate vss vss sg13_hv_nmos w=8u l=1u
+xrail_mirror rail_p rail_p vdd2 vdd2 sg13_hv_pmos w=8u l=0.5u ng=2
+xrail_source vcas_gain rail_p vdd2 vdd2 sg13_hv_pmos w=8u l=0.5u ng=2
+
+* rail replica at the tank cascode density, over the finger drain level
+xrail_replica vcas_gain vcas_gain rail_mid vss sg13_hv_nmos w=2u l=0.45u  $ a quarter of an 8u unit
+xrail_level rail_mid rail_mid vss vss sg13_lv_nmos w=3u l=0.2u            $ finger drains 0.45 V at tt, 0.38 V to 0.47 V over the corners
+cw_rail_mid rail_mid vss 10f
 
 .ends constant_gm_bias

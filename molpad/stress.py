@@ -28,18 +28,25 @@ TONE_DBM = 0.0
 LV_RATING = 1.5
 HV_RATING = 3.3
 
-# device classes (key, title, block, model, instance prefixes, rating)
+# device classes (key, title, block, models, instance prefixes, rating)
+LV = ("sg13_lv_nmos", "sg13_lv_pmos")
+HV = ("sg13_hv_nmos", "sg13_hv_pmos")
 CLASSES = (
-    ("output_lv", "Output main and auxiliary", "output_stage", "sg13_lv_nmos", ("x",), LV_RATING),
-    ("output_hv", "Output cascodes", "output_stage", "sg13_hv_nmos", ("x",), HV_RATING),
-    ("gain_lv", "Gain-stage fingers and cascodes", "gain_stage", "sg13_lv_nmos", ("xfinger", "xtank", "xdump"), LV_RATING),
+    ("output_lv", "Output main and auxiliary", "output_stage", ("sg13_lv_nmos",), ("x",), LV_RATING),
+    ("output_hv", "Output cascodes", "output_stage", ("sg13_hv_nmos",), ("x",), HV_RATING),
+    ("gain_lv", "Gain-stage fingers", "gain_stage", ("sg13_lv_nmos",), ("xfinger",), LV_RATING),
+    ("gain_hv", "Gain-stage tank and dump cascodes", "gain_stage", ("sg13_hv_nmos",), ("xtank", "xdump"), HV_RATING),
+    ("driver_lv", "Pin inverters", "gain_stage", LV, ("xinv",), LV_RATING),
+    ("driver_hv", "Level-shift latches", "gain_stage", HV, ("xpull", "xlatch"), HV_RATING),
+    ("bias_lv", "Bias and cascode rails, lv devices", "constant_gm_bias", LV, ("x",), LV_RATING),
+    ("bias_hv", "Bias and cascode rails, hv devices", "constant_gm_bias", HV, ("x",), HV_RATING),
 )
 
 # top instance as the stress deck places it
 TOP = ("xdut", "molpad", ("inp", "inn", "outp", "outn", "g1", "g2", "g3", "g4", "g5", "g6", "g7",
                           "dsen", "vdd", "vdd2", "0"))
 
-PAIRS = (("ds", "d", "s"), ("gd", "g", "d"), ("gs", "g", "s"), ("db", "d", "b"), ("sb", "s", "b"))
+PAIRS = (("ds", "d", "s"), ("gd", "g", "d"), ("gs", "g", "s"), ("db", "d", "b"), ("sb", "s", "b"), ("gb", "g", "b"))
 
 
 class NetlistError(ValueError):
@@ -110,7 +117,7 @@ def devices(text):
     outer, blocks = bind(cells, top_cell, top_nets, top_name)
 
     found = []
-    for key, _, block, model, prefixes, _ in CLASSES:
+    for key, _, block, models, prefixes, _ in CLASSES:
         members = []
         for instance, nodes, cell in blocks:
             if cell != block:
@@ -124,12 +131,12 @@ def devices(text):
                 return f"{top_name}.{instance}.{net}"
 
             for name, terminals, device_model in inner:
-                if device_model == model and name.startswith(prefixes):
+                if device_model in models and name.startswith(prefixes):
                     if len(terminals) != 4:
                         raise NetlistError(f"{name} in {block} has {len(terminals)} terminals, not 4")
                     members.append(Device(f"{instance}.{name}", key, tuple(vector(resolve(net)) for net in terminals)))
         if not members:
-            raise NetlistError(f"no {model} device found for the class {key}")
+            raise NetlistError(f"no {' or '.join(models)} device found for the class {key}")
         found.extend(members)
     return found
 
@@ -247,21 +254,30 @@ def within_ratings(point):
     return all(peak["volts"] < peak["rating"] for peak in point["peaks"].values())
 
 
-def sweep(single, small, most_steps=MOST_STEPS):
+def sweep(single, small, most_steps=MOST_STEPS, top_dbm=None):
     """The drive to 3 dBm, then up in steps until the gain has fallen 1 dB below the small-drive gain.
 
     Steps are fine until the first class reaches its rating, and coarse after.
-    single(emf) returns one transient's figures. Returns the points in order.
+    With top_dbm the sweep ends at the first point at or above that output
+    power instead. single(emf) returns one transient's figures. Returns the
+    points in order.
     """
+    def done(point):
+        if top_dbm is not None:
+            return point["pout_dbm"] >= top_dbm
+        return small["gain_db"] - point["gain_db"] >= 1.0
+
     drive_db, point = drive_to(single, small, START_DBM, "pout_dbm")
     points = [point]
     for _ in range(most_steps):
-        if small["gain_db"] - points[-1]["gain_db"] >= 1.0:
+        if done(points[-1]):
             return points
         drive_db += FINE_STEP_DB if within_ratings(points[-1]) else COARSE_STEP_DB
         points.append(single(10 ** (drive_db / 20)))
-    if small["gain_db"] - points[-1]["gain_db"] >= 1.0:
+    if done(points[-1]):
         return points
+    if top_dbm is not None:
+        raise search.SearchError(f"the output reached only {points[-1]['pout_dbm']:.2f} dBm in {most_steps} steps")
     raise search.SearchError(f"the gain fell only {small['gain_db'] - points[-1]['gain_db']:.3f} dB "
                              f"in {most_steps} steps")
 
@@ -290,12 +306,14 @@ def summary(small, points, two_tone_point):
     }
 
 
-def measure_corner(stress, with_sweep=True):
+def measure_corner(stress, with_sweep=True, top_dbm=None):
     small = stress.single(compress.SMALL_EMF)
     if not with_sweep:
         _, point = drive_to(stress.single, small, START_DBM, "pout_dbm")
         point["comp_db"] = small["gain_db"] - point["gain_db"]
         return {"small_gain_db": small["gain_db"], "points": [point]}
+    if top_dbm is not None:
+        return summary(small, sweep(stress.single, small, top_dbm=top_dbm), None) | {"top_dbm": top_dbm}
     points = sweep(stress.single, small)
     _, two_tone_point = drive_to(stress.two_tone, small, TONE_DBM, "tone_dbm")
     return summary(small, points, two_tone_point)
@@ -311,7 +329,7 @@ def printed(result):
     for name in ("p1db_dbm", "first_rating_dbm", "crest_db"):
         if name in result and result[name] is not None:
             lines.append(f"{name} = {result[name]:.3f}")
-    if "two_tone" in result:
+    if result.get("two_tone"):
         for key, peak in result["two_tone"]["peaks"].items():
             lines.append(f"{key}_peak_two_tone_v = {peak['volts']:.4f}")
     return lines
@@ -321,14 +339,15 @@ def main():
     environment = os.environ
     folder = Path(environment.get("SIGNOFF_DIR", "."))
     with_sweep = environment.get("SIGNOFF_SWEEP", "1") not in ("0", "0.0")
+    top = environment.get("SIGNOFF_TOP")
     stress = Stress(folder, environment)
     try:
-        result = measure_corner(stress, with_sweep)
+        result = measure_corner(stress, with_sweep, None if top is None else float(top))
     except BiasError as error:
         print(f"{error}, so no figures")
         return 1
     result |= {"corner": environment.get("SIGNOFF_CORNER", ""), "vdd": stress.vdd, "vdd2": stress.vdd2,
-               "budgets_ma": budgets(), "transients": stress.count, "sweep": with_sweep}
+               "budgets_ma": budgets(), "transients": stress.count, "sweep": with_sweep and top is None}
     (folder / "stress.json").write_text(json.dumps(result, indent=1))
     for line in printed(result):
         print(line)

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from molpad.bench import ROOT
-from molpad.stress import BEAT, CLASSES, PERIODS, SETTLE, SINGLE_STOP, peak_at
+from molpad.stress import BEAT, CLASSES, PERIODS, SETTLE, SINGLE_STOP, START_DBM, peak_at
 
 SWEPT = ("ff", "ff_hot_high")
 CORNERS = ("tt", "ss", "ss_hot", "ff", "ff_hot_low", "ff_hot_high", "ss_bcs", "ff_wcs")
@@ -18,8 +18,24 @@ class ReportError(RuntimeError):
     """A stress run that is missing or unreadable."""
 
 
+def check(result):
+    """Raise KeyError, IndexError or TypeError unless every point, and any sweep summary, holds every class."""
+    keys = [key for key, *_ in CLASSES]
+    for point in result["points"][:1] + result["points"][1:]:
+        for key in keys:
+            float(point["peaks"][key]["volts"])
+    if result.get("sweep") or "top_dbm" in result:
+        for key in keys:
+            result["rating_dbm"][key]
+        result["over_at_start"]
+
+
+def rank(result):
+    return 2 if result.get("sweep") else 1 if "top_dbm" in result else 0
+
+
 def load(folders):
-    """corner -> result, from every stress.json under the folders. A corner run twice keeps its sweep."""
+    """corner -> result, from every stress.json under the folders. A corner run twice keeps its longest sweep."""
     found = {}
     for folder in folders:
         paths = sorted(Path(folder).glob("**/stress.json"))
@@ -29,10 +45,10 @@ def load(folders):
             try:
                 result = json.loads(path.read_text())
                 corner = result["corner"]
-                result["points"][0]["peaks"]
+                check(result)
             except (OSError, ValueError, KeyError, IndexError, TypeError) as error:
                 raise ReportError(f"{path}: {error!r}") from None
-            if corner in found and not result.get("sweep"):
+            if corner in found and rank(found[corner]) >= rank(result):
                 continue
             found[corner] = result
     for corner in CORNERS:
@@ -42,6 +58,11 @@ def load(folders):
         if not found[corner].get("sweep") or "two_tone" not in found[corner]:
             raise ReportError(f"the run at {corner} has no sweep")
     return found
+
+
+def swept(found):
+    """Corners with more than the 3 dBm point, in the report's order: the full sweeps and those that stop at a set power."""
+    return [corner for corner in CORNERS if corner in SWEPT or "top_dbm" in found[corner]]
 
 
 def volts(peak):
@@ -89,25 +110,28 @@ def render(found, commands, commit):
             f"{1e9 * BEAT:.0f} ns beat after {1e9 * SETTLE:.1f} ns of settling. "
             "A figure marked (over) is at or above its rating.", ""]
     out += ["| Class | Devices | Rating (V) |", "|---|---|---|"]
-    for key, name, block, model, prefixes, rating in CLASSES:
-        out.append(f"| {name} | {model} in {block} | {rating} |")
+    for key, name, block, models, prefixes, rating in CLASSES:
+        out.append(f"| {name} | {', '.join(models)} in {block} | {rating} |")
 
     out += ["", "## Summary", ""]
     out += ["| Corner | 1 dB compression (dBm) | " + " | ".join(f"{title(key)} at rating (dBm)" for key in keys)
             + " | Largest crest factor at 3 dBm (dB) |", "|" + "---|" * (3 + len(keys))]
-    for corner in SWEPT:
+    for corner in swept(found):
         result = found[corner]
-        cells = [corner, dbm(result["p1db_dbm"])]
+        beyond = f"above {result['points'][-1]['pout_dbm']:.2f}" if "top_dbm" in result else None
+        cells = [corner, dbm(result["p1db_dbm"], beyond or "not reached")]
         for key in keys:
             over = key in result["over_at_start"]
-            cells.append("below 3" if over else dbm(result["rating_dbm"][key]))
-        cells.append("none" if result["over_at_start"] else dbm(result["crest_db"], "no limit found"))
+            cells.append("below 3" if over else dbm(result["rating_dbm"][key], beyond or "not reached"))
+        room = f"at least {result['points'][-1]['pout_dbm'] - START_DBM:.2f}" if beyond else "no limit found"
+        cells.append("none" if result["over_at_start"] else dbm(result["crest_db"], room))
         out.append("| " + " | ".join(cells) + " |")
     out += ["", "The crest factor is the distance from 3 dBm to the single-tone power at which the first device "
             "reaches its rating, because the peaks follow the envelope. The two-tone table tests that reading "
-            "against the single tone at the same envelope power.", ""]
+            "against the single tone at the same envelope power. A sweep that stops at a set power gives "
+            "\"above\" its last point where nothing was reached.", ""]
 
-    for corner in SWEPT:
+    for corner in swept(found):
         result = found[corner]
         out += [f"## Single tone at {corner}", ""]
         out += [f"Supplies {result['vdd']} V and {result['vdd2']} V. The small-drive gain is "
