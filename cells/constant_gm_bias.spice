@@ -70,8 +70,8 @@ cw_cas vcas2 vss 50f
 * fingers' over the corners and the rail keeps the finger drains at the level
 * device's vgs.
 xrail_feed rail_gate core_p vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4  $ 37.5 uA, a quarter unit
-xrail_diode rail_gate rail_gate vss vss sg13_hv_nmos w=8u l=1u      $ low vgs, so the feed keeps its headroom at ss
-xrail_sink rail_p rail_gate vss vss sg13_hv_nmos w=8u l=1u
+xrail_diode rail_gate rail_gate vss vss sg13_hv_nmos w=16u l=1u ng=2 $ low vgs, so the feed keeps its headroom at ss
+xrail_sink rail_p rail_gate vss vss sg13_hv_nmos w=16u l=1u ng=2
 xrail_mirror rail_p rail_p vdd2 vdd2 sg13_hv_pmos w=8u l=0.5u ng=2
 xrail_source vcas_gain rail_p vdd2 vdd2 sg13_hv_pmos w=8u l=0.5u ng=2
 

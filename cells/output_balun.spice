@@ -15,11 +15,12 @@ rp1 p1 tap {rpri}
 lp2 tap p2 {lpri/(2*(1+khalf))}
 rp2 p2 dn {rpri}
 
-* centre-tap damping, 10 ohm
+* centre-tap damping, 18 ohm
 * The common-gate cascodes, their drain-to-source capacitance and the small
 * common-mode inductance of the primary make a Colpitts loop near 10 GHz. This
-* resistor carries no differential current and lowers the drains by 0.12 V.
-xrtap tap vdd2 vss rsil w=20u l=27u
+* resistor carries no differential current. It also lowers the drains by about
+* 0.2 V, which keeps the hv drain peak under 3.3 V up to 6 dBm at ff_wcs.
+xrtap tap vdd2 vss rsil w=20u l=48u
 
 * secondary, centre tap on vss for a DC path
 ls1 outp s1 {lsec/(2*(1+khalf))}
