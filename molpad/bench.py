@@ -32,18 +32,22 @@ def check_budget(idd_ma, idd2_ma):
 
 
 def run_deck(folder, name, text):
-    """Write and run one ngspice deck in folder; returns its log text.
+    """Write and run one ngspice deck in folder; returns its printed text.
 
-    A failed run, an error in the log or an operating point that fell back to
-    a transient one raises, so no figure is read from it.
+    A failed run, an error in either stream or an operating point that fell
+    back to a transient one raises, so no figure is read from it.
     """
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    notes = folder / f"{name}.err"
+    # ngspice's notes (gmin stepping and the like) go to stderr, and sharing one
+    # file with stdout can split a printed line, so each stream has its own.
+    with open(log, "w") as output, open(notes, "w") as errors:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=errors)
     text = log.read_text(errors="replace")
-    if done.returncode != 0 or "Transient op" in text or any(word in text for word in ("Error", "error:", "Timestep too small")):
-        raise RuntimeError(f"ngspice failed or fell back to a transient operating point; see {log}")
+    both = text + notes.read_text(errors="replace")
+    if done.returncode != 0 or "Transient op" in both or any(word in both for word in ("Error", "error:", "Timestep too small")):
+        raise RuntimeError(f"ngspice failed or fell back to a transient operating point; see {log} and {notes}")
     return text
