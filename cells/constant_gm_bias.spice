@@ -76,8 +76,9 @@ xrail_mirror rail_p rail_p vdd2 vdd2 sg13_hv_pmos w=8u l=0.5u ng=2
 xrail_source vcas_gain rail_p vdd2 vdd2 sg13_hv_pmos w=8u l=0.5u ng=2
 
 * rail replica at the tank cascode density, over the finger drain level
+* vcas_gain 1.38 V (ff_wcs), 1.53 V (tt), 1.61 V (ss_bcs)
 xrail_replica vcas_gain vcas_gain rail_mid vss sg13_hv_nmos w=2u l=0.45u  $ a quarter of an 8u unit
-xrail_level rail_mid rail_mid vss vss sg13_lv_nmos w=3u l=0.2u            $ finger drains 0.45 V at tt, 0.38 V to 0.47 V over the corners
+xrail_level rail_mid rail_mid vss vss sg13_lv_nmos w=3u l=0.2u            $ finger drains 0.45 V at tt, 0.40 V (ff_hot_low) to 0.48 V (ss_bcs)
 cw_rail_mid rail_mid vss 10f
 
 .ends constant_gm_bias

@@ -12,7 +12,7 @@ xcbias vbias_gain vss cap_cmim w=81.65u l=81.65u ; 10 pF
 cw_gatep gatep vss 30f
 cw_gaten gaten vss 30f
 
-* cascode rail, 1.42 V (ff_hot_low) to 1.52 V (tt) to 1.59 V (ss_bcs)
+* cascode rail, 1.38 V (ff_wcs) to 1.53 V (tt) to 1.61 V (ss_bcs)
 xcrail vcas_gain vss cap_cmim w=58u l=58u ; 5 pF, holds the segment 0 gates and the latches
 cw_rail vcas_gain vss 40f ; along the eight segments
 
