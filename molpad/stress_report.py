@@ -104,7 +104,7 @@ def render(found, commands, commit):
             "extraction's names (xout.x1 and so on), and the extraction may call a device's drain its source.", ""]
     out += ["Commands:", ""]
     out += [f"    {command}" for command in commands]
-    out += ["", "Each figure is the largest of |vds|, |vgd|, |vgs|, drain to bulk and source to bulk over the "
+    out += ["", "Each figure is the largest of |vds|, |vgd|, |vgs| and the drain, source and gate to bulk over the "
             "devices of a class, with the device and the terminal pair that set it. A single tone is read over "
             f"the last {PERIODS} periods of a {1e9 * SINGLE_STOP:.0f} ns transient, and two tones over one whole "
             f"{1e9 * BEAT:.0f} ns beat after {1e9 * SETTLE:.1f} ns of settling. "
