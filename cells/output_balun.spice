@@ -1,8 +1,7 @@
 * output_balun: lumped transformer, Q 10 windings, outside the drawn core
 .subckt output_balun dp dn outp outn vdd2 vss
 .param freq=2.44e9
-* 4.8 nH and 3.8 nH hold the drain swing near 0.5 V at 3 dBm with the back termination in place
-.param lpri=4.8e-9 lsec=3.8e-9
+.param lpri=6.1e-9 lsec=5.1e-9
 .param kpair=0.8
 * Each winding is two halves coupled by khalf, so the whole winding keeps its
 * inductance and the pair keeps kpair: lhalf = l/(2(1+khalf)), kcross = kpair(1+khalf)/2.
@@ -36,14 +35,6 @@ k12 lp1 ls2 {kcross}
 k21 lp2 ls1 {kcross}
 k22 lp2 ls2 {kcross}
 
-* primary tuning, 0.85 pF
-* Centred between the cap corners with the extracted core's drains, so S22 keeps
-* about the same room under -10 dB at ss_hot (cap high) and at ff (cap low).
-xctune dp dn cap_cmim w=23.8u l=23.8u
-
-* back termination, about 330 ohm
-* The cascode drains are nearly ideal current sources, so without this part the
-* load looks back into about 300 ohm (S22 near -4 dB). It costs about 2 dB of gain
-* and holds the output within -10 dB at the corners.
-xrback outp outn vss rppd w=10u l=12.5u
+* primary tuning, 0.62 pF
+xctune dp dn cap_cmim w=20.3u l=20.3u
 .ends output_balun
