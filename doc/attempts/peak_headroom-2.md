@@ -105,3 +105,15 @@ signoff sim signoff/molpad.toml model --corner CORNER -j 1                     (
 Kept. No device reaches its rating below 6 dBm single tone at any corner or
 crossing, and the least room is at ff, where the output cascodes reach 3.3 V
 at 7.63 dBm. The gain-stage cascodes stay under 1.62 V against their 3.3 V.
+
+## Planted faults
+
+Each fault patch applies to a clean copy of commit 7a18e8c (the design of this
+attempt) and still moves its row, from one `signoff sim` at one corner on a
+patched copy outside the project.
+
+| Patch | Run | Figure | Row |
+|---|---|---|---|
+| segment3_units | steps at tt | step 3 of 1.299 dB | step missed |
+| dead_startup | powerup at ss | 17.37 us from the zero-current state | startup missed |
+| main_replica_width | model at ss | OIP3 of 12.80 dBm, vdd2 at 7.37 mA | oip3 missed |
