@@ -9,7 +9,7 @@ ff_wcs crossing found the output cascodes at 3.3 V, drain to bulk, at
 
 | Block | Change | Reason |
 |---|---|---|
-| output_balun | centre-tap resistor xrtap from 10 ohm to 18 ohm (rsil 20 um by 48 um) | the drain level falls about 0.09 V, and with it the hv drain peak at every corner |
+| output_balun | centre-tap resistor xrtap from 10 ohm to 18 ohm (rsil 20 um by 48 um) | the drain level falls 0.07 V (ff_wcs) to 0.09 V (tt), and with it the hv drain peak at every corner |
 | constant_gm_bias | xrail_diode and xrail_sink from 8 um to 16 um by 1 um | the rail feed kept only 0.16 V of drain to source at ss and ran 15% light at ss_bcs |
 
 The centre-tap resistor carries only the primary's common-mode current, so
