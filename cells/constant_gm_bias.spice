@@ -71,9 +71,9 @@ cw_cas vcas2 vss 50f
 * device's vgs.
 xrail_feed rail_gate core_p vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4  $ 37.5 uA, a quarter unit
 xrail_diode rail_gate rail_gate vss vss sg13_hv_nmos w=16u l=1u ng=2 $ low vgs, so the feed keeps its headroom at ss
-xrail_sink rail_p rail_gate vss vss sg13_hv_nmos w=16u l=1u ng=2
-xrail_mirror rail_p rail_p vdd2 vdd2 sg13_hv_pmos w=8u l=0.5u ng=2
-xrail_source vcas_gain rail_p vdd2 vdd2 sg13_hv_pmos w=8u l=0.5u ng=2
+xrail_sink rail_p rail_gate vss vss sg13_hv_nmos w=16u l=1u ng=2   $ 1:1
+xrail_mirror rail_p rail_p vdd2 vdd2 sg13_hv_pmos w=8u l=0.5u ng=2  $ the vcas2 mirror's size
+xrail_source vcas_gain rail_p vdd2 vdd2 sg13_hv_pmos w=8u l=0.5u ng=2 $ 1:1, 37.5 uA into the replica
 
 * rail replica at the tank cascode density, over the finger drain level
 * vcas_gain 1.38 V (ff_wcs), 1.53 V (tt), 1.61 V (ss_bcs)

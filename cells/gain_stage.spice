@@ -24,9 +24,9 @@ cw_rail vcas_gain vss 40f ; along the eight segments
 xinvp1 pin1b g1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; static, small
 xinvn1 pin1b g1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; static, small
 xpulloff1 off1 g1 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ; flips the latch from 0.92 V of gate at ss_bcs
-xpullon1 on1 pin1b vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+xpullon1 on1 pin1b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ; as xpulloff1
 xlatchon1 on1 off1 vcas_gain vcas_gain sg13_hv_pmos w=0.5u l=1u ng=1 ; weak, so a pull-down wins
-xlatchoff1 off1 on1 vcas_gain vcas_gain sg13_hv_pmos w=0.5u l=1u ng=1
+xlatchoff1 off1 on1 vcas_gain vcas_gain sg13_hv_pmos w=0.5u l=1u ng=1 ; as xlatchon1
 xinvp2 pin2b g2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xinvn2 pin2b g2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xpulloff2 off2 g2 vss vss sg13_hv_nmos w=2u l=0.45u ng=1
