@@ -55,8 +55,8 @@ def test_report_rows_pick_the_worse_side_in_both_orders(run):
 def test_report_marks_a_peak_over_its_rating(run):
     text = twotone_report.render(twotone_report.load(run), ["make twotone CORNER=ss"], "abc1234")
     row = table_row(text, -2)
-    assert row[5:9] == ["1.000", "3.350 (over)", "1.400", "no |"]
-    assert table_row(text, -12)[8] == "yes |"
+    assert row[5:14] == ["1.000", "3.350 (over)", "0.650", "1.400", "1.320", "1.550", "1.200", "2.500", "no |"]
+    assert table_row(text, -12)[13] == "yes |"
 
 
 def test_report_keeps_a_failed_point_with_its_reason(run):
