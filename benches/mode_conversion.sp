@@ -42,8 +42,9 @@ if (core_ma > 0.5*core_budget_ma) & (core_ma < 1.5*core_budget_ma)
   let vdm = v(dp) - v(dn)
   let vcm = (v(dp) + v(dn))/2
   let cm_dm_pct = 100*mag(vcm)/mag(vdm)
+  let cm_dm_deg = 180/pi*ph(vcm/vdm)
   let gain_dm_db = db(mag(vdm))
-  print cm_dm_pct gain_dm_db
+  print cm_dm_pct cm_dm_deg gain_dm_db
 else
   echo "core current outside 50 to 150% of its budget, so no figures"
 end

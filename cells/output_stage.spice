@@ -16,4 +16,12 @@ xauxn sn gan vss vss sg13_lv_nmos w=100u l=0.13u ng=50
 * 320 um holds the overdrive near 0.4 V at the 13 mA crest
 xcasp dp vcas2 sp vss sg13_hv_nmos w=320u l=0.45u ng=32
 xcasn dn vcas2 sn vss sg13_hv_nmos w=320u l=0.45u ng=32
+
+* antenna diodes on the gate lines
+* Each gate line ends on a coupling capacitor plate outside the core, about
+* 180 times its gate area, so the smallest kit diode protects it.
+xantenna_gmp vss gmp dantenna w=0.78u l=0.78u
+xantenna_gmn vss gmn dantenna w=0.78u l=0.78u
+xantenna_gap vss gap dantenna w=0.78u l=0.78u
+xantenna_gan vss gan dantenna w=0.78u l=0.78u
 .ends output_stage
