@@ -23,7 +23,8 @@ set ring_space 4.0
 # The core is mirrored about the main and auxiliary rows, and every lv stripe
 # has a riser up and one down, so each riser carries exactly half its stripe's
 # current. Each half has a cascode row of its own.
-set lv_riser_width 0.26
+set lv_riser_width 0.2
+set lv_source_landing 0.72
 set gate_line {2.0 2.6}
 set tap_strip {2.9 3.5}
 set gate_stub_width 0.4
@@ -199,21 +200,17 @@ proc bus_pair {name x0 x1} {
 }
 
 # M3 riser of an lv stripe from the lower bus to the upper one, landing on both.
-# Drain risers all run out to the far side of sn, so that sp's are as long as
-# sn's, and source risers stop halfway into vss_low, so that no riser end lies
-# beside sp that does not lie beside sn.
+# Source risers land on the near edge of vss_low, so that they run beside the
+# drain risers no further than they must.
 proc lv_riser {x net} {
     set hw [expr {$::lv_riser_width / 2.0}]
     lassign $::via_span(lv) s0 s1
     via_column via2 $x 0.2 $s0 $s1
     lassign $::bus($net) b0 b1
     if {$net eq "vss_low"} {
-        set b1 [expr {($b0 + $b1) / 2.0}]
-        set reach $b1
-    } else {
-        set reach [lindex $::bus(sn) 1]
+        set b1 [expr {$b0 + $::lv_source_landing}]
     }
-    rect m3 [expr {$x - $hw}] -$reach [expr {$x + $hw}] $reach
+    rect m3 [expr {$x - $hw}] -$b1 [expr {$x + $hw}] $b1
     foreach sign {1 -1} {
         if {$sign > 0} {landing via3 $x 0.1 [list $b0 $b1]} else {landing via3 $x 0.1 [list -$b1 -$b0]}
     }
@@ -374,10 +371,9 @@ foreach sign {1 -1} half {upper lower} {
                 foreach layer {m3 m4} {
                     mrect $layer $sign [expr {$x - $hw}] [expr {$cas_center + $s0 - 0.05}] [expr {$x + $hw}] [expr {$cas_center + $s1 + 0.05}]
                 }
-                # every source riser runs down to the far side of sp, as the lv drains run to sn's
                 set hw [expr {$source_riser_width / 2.0}]
                 lassign $bus($source_net) b0 b1
-                mrect m5 $sign [expr {$x - $hw}] [lindex $bus(sp) 0] [expr {$x + $hw}] [expr {$cas_center + $s1 + 0.05}]
+                mrect m5 $sign [expr {$x - $hw}] $b0 [expr {$x + $hw}] [expr {$cas_center + $s1 + 0.05}]
                 mrect via4 $sign [expr {$x - $hw + 0.05}] [expr {$b0 + 0.05}] [expr {$x + $hw - 0.05}] [expr {$b1 - 0.05}]
             } else {
                 # drain: narrow over the stripe's own via2, wide once clear of the sources

@@ -37,7 +37,7 @@ The core is mirrored about the main and auxiliary row. Each lv stripe has a rise
 | lv stripe via1 (main) | via1 | 4 cuts | 0.831 | 1.600 | 0.52 |
 | lv stripe M2, between via1 and via2 | metal2 | 0.2 um | 0.208 | 0.600 | 0.35 |
 | lv stripe via2 (main) | via2 | 4 cuts | 0.831 | 1.600 | 0.52 |
-| lv riser, each of two a stripe | metal3 | 0.26 um | 0.416 | 0.600 | 0.69 |
+| lv riser, each of two a stripe | metal3 | 0.2 um | 0.416 | 0.600 | 0.69 |
 | lv riser landing on vss_low | via3 | 12 cuts | 0.416 | 4.800 | 0.09 |
 | lv riser landing on sp or sn | via3 | 11 cuts | 0.416 | 4.400 | 0.09 |
 | vss_low bus, each half | metal4 | 5 um | 7.934 | 10.000 | 0.79 |
