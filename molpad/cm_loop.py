@@ -21,6 +21,7 @@ from molpad.bench import ROOT, BiasError, check_budget, run_deck
 from molpad.compress import FREQ, PERIODS, SMALL_EMF
 
 KICK_A = 1e-3
+KICK_LENGTH = 0.1e-9
 BUMP_V = 0.05
 IDLE_KICK = 1e-9
 IDLE_STOP = 26e-9
@@ -29,8 +30,7 @@ TONE_STOP = 41e-9
 GRID = 1e-12
 SPLIT_HZ = 5e9
 FLOOR_RATIO = 20
-# Two runs interpolated onto one grid differ by about this much with no kick at all.
-INTERPOLATION_FLOOR = 1e-4
+LEAST_FLOOR = 1e-6
 COLUMNS = 5
 
 
@@ -97,16 +97,31 @@ def ring_down(time, response, floor, low_pass):
             "cycles_to_10pct": (time[last] - time[top]) * freq}
 
 
+def interpolation_error(time, value, start):
+    """Largest error of straight lines between the simulator's points after start, h^2/8 times the curvature."""
+    steps = np.diff(time)
+    slopes = np.diff(value) / steps
+    curvature = np.abs(np.diff(slopes)) / ((steps[:-1] + steps[1:]) / 2)
+    errors = np.maximum(steps[:-1], steps[1:]) ** 2 / 8 * curvature
+    return float(np.max(errors[time[1:-1] >= start]))
+
+
 def kick_response(reference, kicked, start):
-    """The kicked run less the reference on a 1 ps grid from start, and the noise floor before the kick."""
+    """The kicked run less the reference on a 1 ps grid from start, and the floor under which it can't be read.
+
+    The floor is the larger of the runs' difference before the kick and the
+    error of interpolating both onto one grid once the kick has passed.
+    """
     end = min(reference[0][-1], kicked[0][-1])
     grid = np.arange(start, end, GRID)
     response = np.interp(grid, kicked[0], kicked[1]) - np.interp(grid, reference[0], reference[1])
     before = np.arange(max(reference[0][0], kicked[0][0], start - 1e-9), start, GRID)
     if before.size < 10:
-        raise LoopError("no quiet stretch before the kick to read the noise floor from")
+        raise LoopError("no quiet stretch before the kick to read the floor from")
     floor = float(np.max(np.abs(np.interp(before, kicked[0], kicked[1]) - np.interp(before, reference[0], reference[1]))))
-    return grid, response, max(floor, INTERPOLATION_FLOOR)
+    settled = start + KICK_LENGTH
+    floor = max(floor, interpolation_error(*reference, settled) + interpolation_error(*kicked, settled), LEAST_FLOOR)
+    return grid, response, floor
 
 
 class Loop:

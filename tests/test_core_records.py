@@ -86,7 +86,7 @@ def decaying(freq, tau, length=20e-9):
 
 def test_ring_down_of_a_known_ring():
     time, response = decaying(1.1e9, 3e-9)
-    result = cm_loop.ring_down(time, response, cm_loop.INTERPOLATION_FLOOR, low_pass=True)
+    result = cm_loop.ring_down(time, response, 1e-4, low_pass=True)
     assert result["decays"]
     assert result["freq_ghz"] == pytest.approx(1.1, abs=0.06)
     assert result["tau_ns"] == pytest.approx(3.0, rel=0.1)
@@ -95,5 +95,12 @@ def test_ring_down_of_a_known_ring():
 
 def test_ring_that_grows_does_not_decay():
     time, response = decaying(10.5e9, -8e-9)
-    result = cm_loop.ring_down(time, response, cm_loop.INTERPOLATION_FLOOR, low_pass=False)
+    result = cm_loop.ring_down(time, response, 1e-4, low_pass=False)
     assert not result["decays"]
+
+
+def test_interpolation_error_of_a_sine():
+    time = np.arange(0, 2e-9, 1e-12)
+    value = 0.1 * np.sin(2 * math.pi * 4.88e9 * time)
+    error = cm_loop.interpolation_error(time, value, 0.0)
+    assert error == pytest.approx(1e-24 / 8 * 0.1 * (2 * math.pi * 4.88e9) ** 2, rel=0.01)
