@@ -5,7 +5,7 @@ set order(main) "D A B B A D"
 set order(aux)  "D A B B A D"
 set order(cas)  "D A B B A B A A B D"
 
-# sizes per side in um, as in cells/output_stage.spice; the cascode is split over two rows
+# sizes per side in um, as in cells/output_stage.spice, the cascode split over two rows
 set device(main) {class lv w 60 l 0.13 ng 30 rows 1}
 set device(aux)  {class lv w 100 l 0.13 ng 50 rows 1}
 set device(cas)  {class hv w 320 l 0.45 ng 32 rows 2}
@@ -362,7 +362,7 @@ foreach sign {1 -1} half {upper lower} {
         set j 0
         foreach x [stripes $xc $l $nf] {
             if {$j % 2 == 0} {
-                # source: via2 to via4 stacked on its half, then an M5 riser to its bus
+                # source stripe, via2 to via4 stacked on its half and an M5 riser to its bus
                 lassign $via_span(hv_source) s0 s1
                 foreach layer {via2 via3 via4} {
                     mrect $layer $sign [expr {$x - 0.1}] [expr {$cas_center + $s0}] [expr {$x + 0.1}] [expr {$cas_center + $s1}]
@@ -376,7 +376,7 @@ foreach sign {1 -1} half {upper lower} {
                 mrect m5 $sign [expr {$x - $hw}] $b0 [expr {$x + $hw}] [expr {$cas_center + $s1 + 0.05}]
                 mrect via4 $sign [expr {$x - $hw + 0.05}] [expr {$b0 + 0.05}] [expr {$x + $hw - 0.05}] [expr {$b1 - 0.05}]
             } else {
-                # drain: narrow over the stripe's own via2, wide once clear of the sources
+                # drain stripe, narrow over its own via2 and wide once clear of the sources
                 lassign $via_span(hv_drain) s0 s1
                 mrect via2 $sign [expr {$x - 0.1}] [expr {$cas_center + $s0}] [expr {$x + 0.1}] [expr {$cas_center + $s1}]
                 set place [expr {$drain_bus(inner) eq $drain_net ? "inner" : "outer"}]

@@ -1,11 +1,4 @@
-"""Common-mode ring-down of the whole circuit after a kick, with bond-wired supplies and on-chip decoupling.
-
-Each case is the drain common-mode voltage of a kicked run less that of an
-unkicked one, split at 5 GHz into the band of the supply resonance and the band
-of the cascode loop near 10 GHz. For each band the bench prints the ringing
-frequency, the decay time constant of its envelope and the cycles it takes to
-fall to 10% of its peak.
-"""
+"""Common-mode ring-down of the whole circuit after a kick, with bond-wired supplies and on-chip decoupling."""
 
 import math
 import os
@@ -75,7 +68,12 @@ def envelope(value):
 
 
 def ring_down(time, response, floor, low_pass):
-    """Frequency, decay and cycles to 10% of one band of a kick response on a uniform grid."""
+    """Frequency, decay and cycles to 10% of one band of a kick response on a uniform grid.
+
+    The response is split at 5 GHz, below for the supply resonance and above
+    for the cascode loop near 10 GHz. The decay is a straight-line fit to the
+    logarithm of the band's envelope from its peak to its last point above 10%.
+    """
     signal, freqs, magnitude = band(time, response, low_pass)
     freq = float(freqs[np.argmax(magnitude)])
     shape = envelope(signal)

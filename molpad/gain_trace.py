@@ -1,9 +1,4 @@
-"""Gain at code 7 of the whole circuit with one group of the extracted core's wiring capacitors taken out at a time.
-
-Each copy of the extraction goes to the sparams bench through a scratch
-configuration that includes signoff/molpad.toml and names the copy as the core's
-extracted netlist. The copies and configurations live under the output folder.
-"""
+"""Gain at code 7 of the whole circuit with one group of the extracted core's wiring capacitors taken out at a time."""
 
 import argparse
 import re
@@ -59,6 +54,7 @@ def wiring(lines):
 
 
 def gain(folder, name, lines, keep, corner):
+    """Gain of one copy of the extraction, run through a scratch configuration that names it as the core's."""
     netlist = folder / f"{name}.spice"
     netlist.write_text("\n".join(line for index, line in enumerate(lines) if index in keep) + "\n")
     config = folder / f"{name}.toml"
@@ -74,7 +70,7 @@ def gain(folder, name, lines, keep, corner):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("extraction", type=Path, help="the core's extraction, build/extracted/output_stage.spice")
     parser.add_argument("--out", type=Path, required=True)
     parser.add_argument("--corner", action="append", required=True)

@@ -1,10 +1,4 @@
-"""Mode conversion of the extracted core with one twin group of its wiring capacitors at a time.
-
-A twin group is a capacitor between two nets and its mirror between their twins
-(gmp-vss with gmn-vss, dp-sn with dn-sp). The script copies the mode_conversion
-run that signoff left for one corner, keeps one group of the extracted wiring
-capacitors in each copy and reruns the deck there.
-"""
+"""Mode conversion of the extracted core with one twin group of its wiring capacitors at a time."""
 
 import argparse
 import re
@@ -32,7 +26,11 @@ def value_farads(text):
 
 
 def orbit(first, second):
-    """Name of the twin group of a capacitor between two nets, the p member first."""
+    """Name of the twin group of a capacitor between two nets, the p member first.
+
+    A twin group is a capacitor and its mirror between the twin nets, such as
+    gmp-vss with gmn-vss or dp-sn with dn-sp.
+    """
     for net in (first, second):
         if net not in TWIN:
             raise ContributionError(f"net {net} has no twin")
@@ -88,7 +86,8 @@ def copy_with(source, target, spiceinit, lines, keep):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    """Copies signoff's mode_conversion run of one corner, keeps one twin group of capacitors in each copy and reruns it."""
+    parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="signoff's mode_conversion folder of one corner")
     parser.add_argument("--out", type=Path, required=True, help="folder for the scratch copies")
     parser.add_argument("--spiceinit", type=Path, default=Path("build/signoff/output_stage/spice/.spiceinit"))
