@@ -57,9 +57,15 @@ set pin_height 3.0
 set gate_pin_length 1.0
 
 # antenna diodes on the gate lines, at the pin ends
+# The main gates take a dantenna to the substrate. The auxiliary gates go below
+# ground with DS off and at power-up, where the kit's dantenna model (0.7 us of
+# transit time) stalls ngspice, so they take a dpantenna in a well on vcas2,
+# which no gate comes within a diode drop of.
 set antenna(w) 0.78
 set antenna(l) 0.78
 set antenna_offset 2.5
+set well_inset 0.4
+set well_tap_offset {-0.6 -0.95}
 
 # generator geometry for 2 um and 10 um fingers, from each unit's centre
 set contact_pitch 0.38
@@ -118,12 +124,12 @@ proc unit_cell {name class w l fingers {halves {}}} {
     save $name
 }
 
-proc antenna_cell {name} {
+proc antenna_cell {name kind} {
     load $name -force
     box values 0 0 0 0
-    set params [dict merge [sg13g2::dantenna_defaults] \
+    set params [dict merge [sg13g2::${kind}_defaults] \
         [list w $::antenna(w) l $::antenna(l) vias 0]]
-    sg13g2::dantenna_draw $params
+    sg13g2::${kind}_draw $params
     save $name
 }
 
@@ -234,7 +240,8 @@ set l [dict get $device(cas) l]
 unit_cell output_stage_cas_upper hv $w $l [fingers_per_unit cas] [list -$hv_via1_cover +$hv_via1_cover]
 unit_cell output_stage_cas_lower hv $w $l [fingers_per_unit cas] [list +$hv_via1_cover -$hv_via1_cover]
 unit_cell output_stage_cas_dummy hv $w $l $dummy_fingers [list -$hv_via1_cover +$hv_via1_cover]
-antenna_cell output_stage_antenna
+antenna_cell output_stage_antenna dantenna
+antenna_cell output_stage_antenna_well dpantenna
 
 load output_stage -force
 
@@ -252,6 +259,7 @@ set ring_x1 [expr {$core_width + $ring_space + $ring_width}]
 set ring_y1 [expr {[lindex $bus(outer) 1] + 0.5 + $ring_width}]
 
 # lv rows
+set well_taps {}
 foreach row {main aux} {
     set l [dict get $device($row) l]
     set index 0
@@ -305,22 +313,22 @@ foreach row {main aux} {
         set x0 [expr {$x0 - $unit_gap}]
         set x1 [expr {$core_width + $antenna_offset + $gate_pin_length / 2.0}]
         set pin_x0 [expr {$x1 - $gate_pin_length}]
-        set diode_x [expr {$core_width + $antenna_offset}]
+        set diode_x [expr {$core_width + $antenna_offset - $well_inset}]
     }
     lassign $gate_line y0 y1
     set line_center [expr {($y0 + $y1) / 2.0}]
     foreach sign {1 -1} name [expr {$row eq "main" ? {gmp gmn} : {gap gan}}] {
         mrect m2 $sign $x0 $y0 $x1 $y1
 
-        # antenna diode under the pin end, its guard tied to the ring
+        # antenna diode under the pin end, the main's guard tied to the ring
         set yd [expr {$sign * $line_center}]
-        place output_stage_antenna $diode_x $yd
+        place [expr {$row eq "main" ? "output_stage_antenna" : "output_stage_antenna_well"}] $diode_x $yd
         rect m1 [expr {$diode_x - 0.42}] [expr {$yd - 0.37}] [expr {$diode_x + 0.42}] [expr {$yd + 0.37}]
         via_column via1 $diode_x 0.3 [expr {$yd - 0.15}] [expr {$yd + 0.15}]
         if {$row eq "main"} {
             rect m1 $ring_x0 [expr {$yd - 0.3}] [expr {$diode_x - 0.67}] [expr {$yd + 0.3}]
         } else {
-            rect m1 [expr {$diode_x + 0.67}] [expr {$yd - 0.3}] $ring_x1 [expr {$yd + 0.3}]
+            lappend well_taps [list $diode_x $yd $sign]
         }
         if {$sign > 0} {
             tag $name metal2 $pin_x0 $y0 [expr {$pin_x0 + $gate_pin_length}] $y1 1
@@ -429,14 +437,15 @@ ring_side $ring_x0 -$ring_y1 [expr {$ring_x0 + $ring_width}] $ring_y1
 ring_side [expr {$ring_x1 - $ring_width}] -$ring_y1 $ring_x1 $ring_y1
 
 # substrate taps beside both lv gate lines, within latch-up distance of every lv finger
-# The contacts stop short of the antenna diodes' guards and of the ring's own.
+# The contacts stop short of the main diodes' guards, and the strips stop short
+# of the auxiliary diodes' wells.
 lassign $tap_strip y0 y1
 set tap_x0 [expr {-$antenna_offset + 1.2}]
-set tap_x1 [expr {$core_width + $antenna_offset - 1.2}]
+set tap_x1 [expr {$core_width + 0.2}]
 foreach sign {1 -1} {
-    mrect psd $sign $ring_x0 $y0 $ring_x1 $y1
+    mrect psd $sign $ring_x0 $y0 [expr {$tap_x1 + 0.2}] $y1
     mrect psc $sign $tap_x0 [expr {$y0 + 0.2}] $tap_x1 [expr {$y1 - 0.2}]
-    mrect m1 $sign $ring_x0 $y0 $ring_x1 $y1
+    mrect m1 $sign $ring_x0 $y0 [expr {$tap_x1 + 0.2}] $y1
 }
 
 # vss pads in the gap between the rows, one on each vss_low bus
@@ -505,6 +514,32 @@ foreach sign {1 -1} {
     mrect via5 $sign [expr {$strap_axis - 0.31}] [expr {$y_drop - 0.31}] [expr {$strap_axis + 0.31}] [expr {$y_drop + 0.31}]
 }
 rect m6 [expr {$strap_axis - $hw}] [expr {-$y_drop - $hw}] [expr {$strap_axis + $hw}] [expr {$y_drop + $hw}]
+
+# vcas2 also leaves beside each row's last unit, on M4 to the right edge and
+# down on M5 to the auxiliary diodes' wells
+set x_drop [expr {$cas_x1 + 0.3}]
+foreach tap $well_taps {
+    lassign $tap x_diode yd sign
+    lassign $well_tap_offset dx dy
+    set x_well [expr {$x_diode + $dx}]
+    set y_tap [expr {abs($yd) + $dy}]
+    mrect m1 $sign [expr {$cas_x1 - $diffusion_edge}] $y0_drop [expr {$x_drop + 0.2}] [expr {$cas_center + $strap_low + $cas_gate_width}]
+    foreach layer {m1 m2 m3} {
+        mrect $layer $sign [expr {$x_drop - 0.2}] $y0_drop [expr {$x_drop + 0.2}] $y1_drop
+    }
+    foreach layer {via1 via2 via3} {
+        mrect $layer $sign [expr {$x_drop - 0.1}] [expr {$y0_drop + 0.1}] [expr {$x_drop + 0.1}] [expr {$y1_drop - 0.1}]
+    }
+    mrect m4 $sign [expr {$x_drop - 0.2}] $y0_drop [expr {$x_well + 0.3}] $y1_drop
+    mrect via4 $sign [expr {$x_well - 0.1}] [expr {$y0_drop + 0.1}] [expr {$x_well + 0.1}] [expr {$y1_drop - 0.1}]
+    mrect m5 $sign [expr {$x_well - 0.3}] [expr {$y_tap - 0.2}] [expr {$x_well + 0.3}] $y1_drop
+    foreach layer {m1 m2 m3 m4} {
+        mrect $layer $sign [expr {$x_well - 0.2}] [expr {$y_tap - 0.2}] [expr {$x_well + 0.2}] [expr {$y_tap + 0.2}]
+    }
+    foreach layer {via1 via2 via3 via4} {
+        mrect $layer $sign [expr {$x_well - 0.1}] [expr {$y_tap - 0.1}] [expr {$x_well + 0.1}] [expr {$y_tap + 0.1}]
+    }
+}
 tag vcas2 metal6 [expr {$strap_axis - $hw}] [expr {-$pin_height / 2.0}] [expr {$strap_axis + $hw}] [expr {$pin_height / 2.0}] 1
 
 # vss lands on both pads, each taking its half's return

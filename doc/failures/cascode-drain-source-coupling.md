@@ -40,3 +40,32 @@ drain-to-source capacitors set by hand in a scratch copy of the extraction
 Each row is `signoff sim signoff/molpad.toml compress --corner tt` on that
 netlist. Note that the loop does not show on the schematic, which stayed quiet
 with 200 fF added, so only extracted runs can judge it.
+
+## With bond-wired supplies
+
+We ran the loop once more on the mirrored core, with both supplies fed through
+a bond wire of 1 nH and 0.3 ohm and 20 pF of cap_cmim on each supply beside the
+macro (four 58 um by 58 um units). The cm_loop bench of benches/core.toml kicks
+the whole circuit three ways: 1 mA of common-mode current into both drains for
+50 ps at idle, the same during a 3 dBm tone, and a 50 mV bump of 100 ps on vdd2
+at the board at idle. Each case is the drains' common-mode voltage less that of
+an unkicked run, split at 5 GHz into the band of the supply resonance and the
+band of this loop.
+
+    signoff sim benches/core.toml cm_loop --corner ff,ff_hot_high --at code=7 -j 2 --out build/cm_loop
+
+RESULTS
+
+Every case rings down. The supply resonance of the bond wire with the
+decoupling sits at 1.16 GHz and decays with the wire's own 2L/R of about 6 ns,
+so it is down to 10% after about 15 cycles (13 ns). The loop's resonance near
+10.5 GHz is the lighter damped one. The bump on vdd2 barely reaches it, since
+the decoupling shorts it out above 5 GHz.
+
+The decoupling is chosen for the supply paragraph of the datasheet. 20 pF holds
+each supply under 3.3 ohm at 2.44 GHz and under 1.6 ohm at 4.88 GHz, where the
+core's even-harmonic current returns through the balun's centre tap, against
+the 10 ohm tap resistor and the 170 ohm tank loads. With a 1 nH wire it
+resonates at 1.16 GHz, half the band frequency. More capacitance moves that
+resonance down but does not make it decay faster, since the time constant is
+set by the wire alone.
