@@ -20,10 +20,10 @@ xcasn dn vcas2 sn vss sg13_hv_nmos w=320u l=0.45u ng=32
 * antenna diodes on the gate lines
 * Each gate line ends on a coupling capacitor plate outside the core, about
 * 180 times its gate area, so a kit diode of the default size protects it.
-* The auxiliary gates go below ground with DS off and at power-up, where the
-* dantenna model stalls ngspice, so theirs are dpantenna in a well on vcas2.
-xantenna_gmp vss gmp dantenna w=0.78u l=0.78u
-xantenna_gmn vss gmn dantenna w=0.78u l=0.78u
+* The gates go below ground at power-up and with DS off, where the dantenna
+* model stalls ngspice, so each diode is a dpantenna in a well on vcas2.
+xantenna_gmp gmp vcas2 dpantenna w=0.78u l=0.78u
+xantenna_gmn gmn vcas2 dpantenna w=0.78u l=0.78u
 xantenna_gap gap vcas2 dpantenna w=0.78u l=0.78u
 xantenna_gan gan vcas2 dpantenna w=0.78u l=0.78u
 .ends output_stage

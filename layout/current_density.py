@@ -305,12 +305,12 @@ def _line_length(script, row):
 def antennas(script):
     rows = []
     diode = script.number("antenna(w)") * script.number("antenna(l)")
-    for row, pins, kind in (("main", "gmp, gmn", "dantenna"), ("aux", "gap, gan", "dpantenna")):
+    for row, pins in (("main", "gmp, gmn"), ("aux", "gap, gan")):
         device = script.device(row)
         gate = device["w"] * device["l"]
         core = gate_metal(script, row)
         rows.append({"gates": pins, "gate": gate, "core": core, "ratio": (PLATE_UM2 + core) / gate,
-                     "plate_only": PLATE_UM2 / gate, "diode": diode, "kind": kind})
+                     "plate_only": PLATE_UM2 / gate, "diode": diode})
     return rows
 
 
@@ -374,18 +374,17 @@ def document(script_path, record_path, script, currents, factor, header):
     out.append(f"Each gate line ends outside the core on the Metal5 bottom plate of a 36 um cap_cmim, "
                f"{PLATE_UM2:.0f} um2 with its surround. The SG13G2 Layout Rules, section Antenna Rules, allow a "
                f"metal to gate area ratio of {ANTENNA_PLAIN} without a protection diode and {ANTENNA_DIODE} with "
-               f"one, so every gate line carries a kit diode inside the core. The main gates take a dantenna to "
-               f"the substrate. The auxiliary gates take a dpantenna whose well sits on vcas2, because they go "
-               f"below ground with DS off and at power-up, where the dantenna model stalls ngspice. The ratio below counts the "
-               f"plate and the core's own gate metal, and any route between them adds to it.")
+               f"one, so every gate line carries a kit diode inside the core. Each is a dpantenna whose well "
+               f"sits on vcas2, because the gates go below ground at power-up and with DS off, where the "
+               f"dantenna model stalls ngspice. The ratio below counts the plate and the core's own gate "
+               f"metal, and any route between them adds to it.")
     out.append("")
     out.append("| Gates | Gate (um2) | Plate alone | With core metal | Limit without diode | "
-               "Limit with diode | Diode | Diode area (um2) |")
-    out.append("|---|---|---|---|---|---|---|---|")
+               "Limit with diode | Diode area (um2) |")
+    out.append("|---|---|---|---|---|---|---|")
     for row in antennas(script):
         out.append(f"| {row['gates']} | {row['gate']:.2f} | {row['plate_only']:.0f} | {row['ratio']:.0f} | "
-                   f"{ANTENNA_PLAIN} | {ANTENNA_DIODE} | {row['kind']} | {row['diode']:.2f} "
-                   f"(least {DIODE_LEAST_UM2}) |")
+                   f"{ANTENNA_PLAIN} | {ANTENNA_DIODE} | {row['diode']:.2f} (least {DIODE_LEAST_UM2}) |")
     out.append("")
     return "\n".join(out)
 

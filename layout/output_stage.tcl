@@ -57,15 +57,15 @@ set pin_height 3.0
 set gate_pin_length 1.0
 
 # antenna diodes on the gate lines, at the pin ends
-# The main gates take a dantenna to the substrate. The auxiliary gates go below
-# ground with DS off and at power-up, where the kit's dantenna model (0.7 us of
-# transit time) stalls ngspice, so they take a dpantenna in a well on vcas2,
-# which no gate comes within a diode drop of.
+# Each is a dpantenna in a well on vcas2, which no gate comes within a diode
+# drop of. Gates go below ground at power-up and with DS off, where the kit's
+# dantenna model (0.7 us of transit time) stalls ngspice.
 set antenna(w) 0.78
 set antenna(l) 0.78
 set antenna_offset 2.5
 set well_inset 0.4
-set well_tap_offset {-0.6 -0.95}
+set well_half 1.21
+set well_tap {0.6 -0.95}
 
 # generator geometry for 2 um and 10 um fingers, from each unit's centre
 set contact_pitch 0.38
@@ -240,8 +240,7 @@ set l [dict get $device(cas) l]
 unit_cell output_stage_cas_upper hv $w $l [fingers_per_unit cas] [list -$hv_via1_cover +$hv_via1_cover]
 unit_cell output_stage_cas_lower hv $w $l [fingers_per_unit cas] [list +$hv_via1_cover -$hv_via1_cover]
 unit_cell output_stage_cas_dummy hv $w $l $dummy_fingers [list -$hv_via1_cover +$hv_via1_cover]
-antenna_cell output_stage_antenna dantenna
-antenna_cell output_stage_antenna_well dpantenna
+antenna_cell output_stage_antenna dpantenna
 
 load output_stage -force
 
@@ -257,9 +256,10 @@ set units(cas) [row_units cas [expr {$center + $cas_shift - $cas_width / 2.0}]]
 set ring_x0 [expr {-$ring_space - $ring_width}]
 set ring_x1 [expr {$core_width + $ring_space + $ring_width}]
 set ring_y1 [expr {[lindex $bus(outer) 1] + 0.5 + $ring_width}]
+set diode_x(main) [expr {-$antenna_offset + $well_inset}]
+set diode_x(aux) [expr {$core_width + $antenna_offset - $well_inset}]
 
 # lv rows
-set well_taps {}
 foreach row {main aux} {
     set l [dict get $device($row) l]
     set index 0
@@ -308,28 +308,22 @@ foreach row {main aux} {
         set x0 [expr {-$antenna_offset - $gate_pin_length / 2.0}]
         set x1 [expr {$x1 + $unit_gap}]
         set pin_x0 $x0
-        set diode_x [expr {-$antenna_offset}]
     } else {
         set x0 [expr {$x0 - $unit_gap}]
         set x1 [expr {$core_width + $antenna_offset + $gate_pin_length / 2.0}]
         set pin_x0 [expr {$x1 - $gate_pin_length}]
-        set diode_x [expr {$core_width + $antenna_offset - $well_inset}]
     }
     lassign $gate_line y0 y1
     set line_center [expr {($y0 + $y1) / 2.0}]
     foreach sign {1 -1} name [expr {$row eq "main" ? {gmp gmn} : {gap gan}}] {
         mrect m2 $sign $x0 $y0 $x1 $y1
 
-        # antenna diode under the pin end, the main's guard tied to the ring
+        # antenna diode under the pin end
         set yd [expr {$sign * $line_center}]
-        place [expr {$row eq "main" ? "output_stage_antenna" : "output_stage_antenna_well"}] $diode_x $yd
-        rect m1 [expr {$diode_x - 0.42}] [expr {$yd - 0.37}] [expr {$diode_x + 0.42}] [expr {$yd + 0.37}]
-        via_column via1 $diode_x 0.3 [expr {$yd - 0.15}] [expr {$yd + 0.15}]
-        if {$row eq "main"} {
-            rect m1 $ring_x0 [expr {$yd - 0.3}] [expr {$diode_x - 0.67}] [expr {$yd + 0.3}]
-        } else {
-            lappend well_taps [list $diode_x $yd $sign]
-        }
+        set xd $diode_x($row)
+        place output_stage_antenna $xd $yd
+        rect m1 [expr {$xd - 0.42}] [expr {$yd - 0.37}] [expr {$xd + 0.42}] [expr {$yd + 0.37}]
+        via_column via1 $xd 0.3 [expr {$yd - 0.15}] [expr {$yd + 0.15}]
         if {$sign > 0} {
             tag $name metal2 $pin_x0 $y0 [expr {$pin_x0 + $gate_pin_length}] $y1 1
         } else {
@@ -437,15 +431,24 @@ ring_side $ring_x0 -$ring_y1 [expr {$ring_x0 + $ring_width}] $ring_y1
 ring_side [expr {$ring_x1 - $ring_width}] -$ring_y1 $ring_x1 $ring_y1
 
 # substrate taps beside both lv gate lines, within latch-up distance of every lv finger
-# The contacts stop short of the main diodes' guards, and the strips stop short
-# of the auxiliary diodes' wells.
+# The strips stop short of the diodes' wells and reach vss through the first
+# riser of each lv dummy.
 lassign $tap_strip y0 y1
-set tap_x0 [expr {-$antenna_offset + 1.2}]
-set tap_x1 [expr {$core_width + 0.2}]
+set tap_x0 [expr {$diode_x(main) + $well_half + 0.4}]
+set tap_x1 [expr {$diode_x(aux) - $well_half - 0.4}]
 foreach sign {1 -1} {
-    mrect psd $sign $ring_x0 $y0 [expr {$tap_x1 + 0.2}] $y1
-    mrect psc $sign $tap_x0 [expr {$y0 + 0.2}] $tap_x1 [expr {$y1 - 0.2}]
-    mrect m1 $sign $ring_x0 $y0 [expr {$tap_x1 + 0.2}] $y1
+    mrect psd $sign $tap_x0 $y0 $tap_x1 $y1
+    mrect psc $sign [expr {$tap_x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$tap_x1 - 0.2}] [expr {$y1 - 0.2}]
+    mrect m1 $sign $tap_x0 $y0 $tap_x1 $y1
+    foreach row {main aux} {
+        foreach index {0 end} {
+            lassign [lindex $units($row) $index] role xc nf
+            set x [lindex [stripes $xc [dict get $device($row) l] $nf] 0]
+            mrect via1 $sign [expr {$x - 0.1}] [expr {$y0 + 0.2}] [expr {$x + 0.1}] [expr {$y1 - 0.2}]
+            mrect m2 $sign [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
+            mrect via2 $sign [expr {$x - 0.1}] [expr {$y0 + 0.2}] [expr {$x + 0.1}] [expr {$y1 - 0.2}]
+        }
+    }
 }
 
 # vss pads in the gap between the rows, one on each vss_low bus
@@ -492,54 +495,50 @@ foreach sign {1 -1} {
 drain_strap dp [expr {$strap_axis + $drain_strap_offset}]
 drain_strap dn [expr {$strap_axis - $drain_strap_offset}]
 
-# vcas2 leaves the outer gate line of each cascode row in the gap beside its
-# first unit, on M4 over the dummy, and rises to TopMetal1 at the strap axis.
-# The M4 runs on past the axis as far again, so both drain straps cross it.
+# vcas2 leaves the outer gate line of each cascode row in the gaps beside its
+# end units, runs on M4 to both edges of the core and comes down on M5 to the
+# antenna diodes' wells. The TopMetal1 strap lands on the left run at the strap
+# axis, and both drain straps cross that run once.
 set hw [expr {$vcas2_strap_width / 2.0}]
-set x_drop [expr {$cas_x0 - 0.3}]
 set y0_drop [expr {$cas_center + $strap_low}]
 set y1_drop [expr {$y0_drop + $vcas2_drop_height}]
 set y_drop [expr {($y0_drop + $y1_drop) / 2.0}]
+set y_line [expr {$cas_center + $strap_low + $cas_gate_width}]
+lassign $well_tap dx dy
+set y_tap [expr {[lindex $gate_line 0] / 2.0 + [lindex $gate_line 1] / 2.0 + $dy}]
 foreach sign {1 -1} {
-    mrect m1 $sign [expr {$x_drop - 0.2}] $y0_drop [expr {$cas_x0 + $diffusion_edge}] [expr {$cas_center + $strap_low + $cas_gate_width}]
-    foreach layer {m1 m2 m3} {
-        mrect $layer $sign [expr {$x_drop - 0.2}] $y0_drop [expr {$x_drop + 0.2}] $y1_drop
+    foreach side {left right} {
+        if {$side eq "left"} {
+            set x_drop [expr {$cas_x0 - 0.3}]
+            set x_well [expr {$diode_x(main) + $dx}]
+            mrect m1 $sign [expr {$x_drop - 0.2}] $y0_drop [expr {$cas_x0 + $diffusion_edge}] $y_line
+        } else {
+            set x_drop [expr {$cas_x1 + 0.3}]
+            set x_well [expr {$diode_x(aux) - $dx}]
+            mrect m1 $sign [expr {$cas_x1 - $diffusion_edge}] $y0_drop [expr {$x_drop + 0.2}] $y_line
+        }
+        foreach layer {m1 m2 m3} {
+            mrect $layer $sign [expr {$x_drop - 0.2}] $y0_drop [expr {$x_drop + 0.2}] $y1_drop
+        }
+        foreach layer {via1 via2 via3} {
+            mrect $layer $sign [expr {$x_drop - 0.1}] [expr {$y0_drop + 0.1}] [expr {$x_drop + 0.1}] [expr {$y1_drop - 0.1}]
+        }
+        set ends [lsort -real [list [expr {$x_drop - 0.2}] [expr {$x_drop + 0.2}] [expr {$x_well - 0.3}] [expr {$x_well + 0.3}]]]
+        mrect m4 $sign [lindex $ends 0] $y0_drop [lindex $ends end] $y1_drop
+        mrect via4 $sign [expr {$x_well - 0.1}] [expr {$y0_drop + 0.1}] [expr {$x_well + 0.1}] [expr {$y1_drop - 0.1}]
+        mrect m5 $sign [expr {$x_well - 0.3}] [expr {$y_tap - 0.2}] [expr {$x_well + 0.3}] $y1_drop
+        foreach layer {m1 m2 m3 m4} {
+            mrect $layer $sign [expr {$x_well - 0.2}] [expr {$y_tap - 0.2}] [expr {$x_well + 0.2}] [expr {$y_tap + 0.2}]
+        }
+        foreach layer {via1 via2 via3 via4} {
+            mrect $layer $sign [expr {$x_well - 0.1}] [expr {$y_tap - 0.1}] [expr {$x_well + 0.1}] [expr {$y_tap + 0.1}]
+        }
     }
-    foreach layer {via1 via2 via3} {
-        mrect $layer $sign [expr {$x_drop - 0.1}] [expr {$y0_drop + 0.1}] [expr {$x_drop + 0.1}] [expr {$y1_drop - 0.1}]
-    }
-    mrect m4 $sign [expr {2 * $strap_axis - $x_drop - 0.2}] $y0_drop [expr {$x_drop + 0.2}] $y1_drop
     mrect via4 $sign [expr {$strap_axis - 0.1}] [expr {$y0_drop + 0.1}] [expr {$strap_axis + 0.1}] [expr {$y1_drop - 0.1}]
     mrect m5 $sign [expr {$strap_axis - 0.41}] [expr {$y_drop - 0.41}] [expr {$strap_axis + 0.41}] [expr {$y_drop + 0.41}]
     mrect via5 $sign [expr {$strap_axis - 0.31}] [expr {$y_drop - 0.31}] [expr {$strap_axis + 0.31}] [expr {$y_drop + 0.31}]
 }
 rect m6 [expr {$strap_axis - $hw}] [expr {-$y_drop - $hw}] [expr {$strap_axis + $hw}] [expr {$y_drop + $hw}]
-
-# vcas2 also leaves beside each row's last unit, on M4 to the right edge and
-# down on M5 to the auxiliary diodes' wells
-set x_drop [expr {$cas_x1 + 0.3}]
-foreach tap $well_taps {
-    lassign $tap x_diode yd sign
-    lassign $well_tap_offset dx dy
-    set x_well [expr {$x_diode + $dx}]
-    set y_tap [expr {abs($yd) + $dy}]
-    mrect m1 $sign [expr {$cas_x1 - $diffusion_edge}] $y0_drop [expr {$x_drop + 0.2}] [expr {$cas_center + $strap_low + $cas_gate_width}]
-    foreach layer {m1 m2 m3} {
-        mrect $layer $sign [expr {$x_drop - 0.2}] $y0_drop [expr {$x_drop + 0.2}] $y1_drop
-    }
-    foreach layer {via1 via2 via3} {
-        mrect $layer $sign [expr {$x_drop - 0.1}] [expr {$y0_drop + 0.1}] [expr {$x_drop + 0.1}] [expr {$y1_drop - 0.1}]
-    }
-    mrect m4 $sign [expr {$x_drop - 0.2}] $y0_drop [expr {$x_well + 0.3}] $y1_drop
-    mrect via4 $sign [expr {$x_well - 0.1}] [expr {$y0_drop + 0.1}] [expr {$x_well + 0.1}] [expr {$y1_drop - 0.1}]
-    mrect m5 $sign [expr {$x_well - 0.3}] [expr {$y_tap - 0.2}] [expr {$x_well + 0.3}] $y1_drop
-    foreach layer {m1 m2 m3 m4} {
-        mrect $layer $sign [expr {$x_well - 0.2}] [expr {$y_tap - 0.2}] [expr {$x_well + 0.2}] [expr {$y_tap + 0.2}]
-    }
-    foreach layer {via1 via2 via3 via4} {
-        mrect $layer $sign [expr {$x_well - 0.1}] [expr {$y_tap - 0.1}] [expr {$x_well + 0.1}] [expr {$y_tap + 0.1}]
-    }
-}
 tag vcas2 metal6 [expr {$strap_axis - $hw}] [expr {-$pin_height / 2.0}] [expr {$strap_axis + $hw}] [expr {$pin_height / 2.0}] 1
 
 # vss lands on both pads, each taking its half's return
