@@ -22,6 +22,7 @@ diode; powerup at ss_hot then still stalled, and its first transient ran in
 Every gate line now takes a dpantenna, a p+ diode in an n-well, with the well
 on vcas2 at about 1.8 V. No gate comes within a diode drop of it in operation,
 its model has no stored charge to speak of, and the layout rules accept a
-pSD/NWell diode on a gate as well as an nSD/PWell one. The stalled compress
-transient runs in 38 s and the first powerup transient at ss_hot in 19 s with
-it. vcas2 reaches the wells along both edges of the core.
+pSD/NWell diode on a gate as well as an nSD/PWell one. In scratch copies of
+the extraction, the stalled compress transient ran in 38 s with the auxiliary
+gates' diodes changed, and the first powerup transient at ss_hot in 19 s with
+all four changed. vcas2 reaches the wells along both edges of the core.
