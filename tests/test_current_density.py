@@ -63,6 +63,7 @@ set drain_strap_width 2.2
 set vss_pad_width 5.0
 set source_riser_width 0.6
 set lv_riser_width 0.26
+set lv_source_landing 0.72
 set bus(vss_low) {3.2 8.2}
 set bus(sp) {8.7 13.2}
 set bus(sn) {13.7 18.2}

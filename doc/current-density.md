@@ -7,79 +7,79 @@ Every conductor of the core must carry its peak current at 3 dBm output at ff_ho
 The peak currents come from a transient of the whole circuit with the extracted core, recorded as follows:
 
     Peak currents of the output core at 3 dBm output, ff_hot_high, code 7, DS on, extracted core,
-    copied from the printout of
+    written at commit a89a9f8 by
     signoff sim benches/core.toml core_currents --corner ff_hot_high --at code=7 --out build/currents
-    run at commit d1451a8
+    grep -E '^\w+ = ' build/currents/spec/core_currents/ff_hot_high_code_7.0/command.log
 
-The drive search landed at 2.962 dBm, so every current below is raised by 1.0043 to 3 dBm, DC share included.
+The drive search landed at 2.960 dBm, so every current below is raised by 1.0046 to 3 dBm, DC share included.
 
 | Peak current | mA |
 |---|---|
-| main_finger | 0.416 |
-| cas_finger | 0.423 |
-| low_p | 13.973 |
-| low_n | 13.974 |
-| pin_vss | 15.867 |
-| pin_dp | 13.765 |
-| pin_dn | 13.767 |
-| pin_vcas2 | 0.775 |
-| pin_gmp | 0.410 |
-| pin_gmn | 0.410 |
-| pin_gap | 0.582 |
-| pin_gan | 0.582 |
+| main_finger | 0.411 |
+| cas_finger | 0.421 |
+| low_p | 13.760 |
+| low_n | 13.761 |
+| pin_vss | 15.691 |
+| pin_dp | 13.713 |
+| pin_dn | 13.714 |
+| pin_vcas2 | 0.711 |
+| pin_gmp | 0.404 |
+| pin_gmn | 0.404 |
+| pin_gap | 0.573 |
+| pin_gan | 0.573 |
 
 The core is mirrored about the main and auxiliary row. Each lv stripe has a riser up and a riser down into identical halves, so each riser carries half of its stripe, and each half of the core carries half of every bus, strap and pin current. A finger's stripe carries two fingers. Contacts, via1 and via2 cover the same length of an lv stripe, so its M1 and M2 carry no more than one cut's share along it. Every row below uses the larger of the p and n currents.
 
 | Conductor | Layer | Width or cuts | Peak (mA) | Limit (mA) | Ratio |
 |---|---|---|---|---|---|
-| lv stripe contacts (main) | contact | 6 cuts | 0.831 | 1.800 | 0.46 |
-| lv stripe M1, beyond the last via1 | metal1 | 0.26 um | 0.139 | 0.360 | 0.38 |
-| lv stripe via1 (main) | via1 | 4 cuts | 0.831 | 1.600 | 0.52 |
-| lv stripe M2, between via1 and via2 | metal2 | 0.2 um | 0.208 | 0.600 | 0.35 |
-| lv stripe via2 (main) | via2 | 4 cuts | 0.831 | 1.600 | 0.52 |
-| lv riser, each of two a stripe | metal3 | 0.2 um | 0.416 | 0.600 | 0.69 |
-| lv riser landing on vss_low | via3 | 12 cuts | 0.416 | 4.800 | 0.09 |
-| lv riser landing on sp or sn | via3 | 11 cuts | 0.416 | 4.400 | 0.09 |
-| vss_low bus, each half | metal4 | 5 um | 7.934 | 10.000 | 0.79 |
-| sp and sn buses, each half | metal4 | 4.5 um | 6.987 | 9.000 | 0.78 |
-| vss pad landing on its vss_low | via4 | 100 cuts | 7.934 | 40.000 | 0.20 |
-| vss pin pads, each half | metal5 | 5 um | 7.934 | 10.000 | 0.79 |
-| cascode stripe contacts | contact | 29 cuts | 0.846 | 8.700 | 0.10 |
-| cascode stripe M1, beyond via1 | metal1 | 0.26 um | 0.212 | 0.360 | 0.59 |
-| cascode stripe via1 | via1 | 18 cuts | 0.846 | 7.200 | 0.12 |
-| cascode stripe M2, to the via2 half | metal2 | 0.2 um | 0.423 | 0.600 | 0.71 |
-| cascode source via2, via3 and via4, each | via2 | 12 cuts | 0.846 | 4.800 | 0.18 |
-| cascode source M3 and M4 pads | metal3 | 0.5 um | 0.846 | 1.000 | 0.85 |
-| cascode source riser | metal5 | 0.6 um | 0.846 | 1.200 | 0.71 |
-| cascode source landing on sp or sn | via4 | 11 cuts | 0.846 | 4.400 | 0.19 |
-| cascode drain via2 | via2 | 12 cuts | 0.846 | 4.800 | 0.18 |
-| cascode drain riser, over its via2 | metal3 | 0.5 um | 0.846 | 1.000 | 0.85 |
-| cascode drain riser, above | metal3 | 0.6 um | 0.846 | 1.200 | 0.71 |
-| cascode drain landing on dp or dn | via3 | 10 cuts | 0.846 | 4.000 | 0.21 |
-| dp and dn buses, each half | metal4 | 4 um | 6.884 | 8.000 | 0.86 |
-| dp and dn strap landing on M5 | via4 | 32 cuts | 6.884 | 12.800 | 0.54 |
-| dp and dn strap landing on TopMetal1 | topvia1 | 8 cuts | 6.884 | 11.200 | 0.61 |
-| dp and dn straps, each half | topmetal1 | 2.2 um | 6.884 | 33.000 | 0.21 |
-| dp and dn pins, each way | topmetal1 | 2.2 um | 6.884 | 33.000 | 0.21 |
-| cascode gate line, each row | metal1 | 0.6 um | 0.388 | 0.600 | 0.65 |
-| vcas2 via1 to via4, each, each row | via1 | 2 cuts | 0.388 | 0.800 | 0.48 |
-| vcas2 TopVia1, each row | topvia1 | 1 cut | 0.388 | 1.400 | 0.28 |
-| vcas2 strap and pin | topmetal1 | 1.64 um | 0.775 | 24.600 | 0.03 |
-| gmp line and pin | metal2 | 0.6 um | 0.410 | 1.200 | 0.34 |
-| gmn line and pin | metal2 | 0.6 um | 0.410 | 1.200 | 0.34 |
-| gap line and pin | metal2 | 0.6 um | 0.582 | 1.200 | 0.49 |
-| gan line and pin | metal2 | 0.6 um | 0.582 | 1.200 | 0.48 |
-| gate stubs, one unit's share | metal2 | 0.4 um | 0.291 | 0.800 | 0.36 |
+| lv stripe contacts (main) | contact | 6 cuts | 0.821 | 1.800 | 0.46 |
+| lv stripe M1, beyond the last via1 | metal1 | 0.26 um | 0.137 | 0.360 | 0.38 |
+| lv stripe via1 (main) | via1 | 4 cuts | 0.821 | 1.600 | 0.51 |
+| lv stripe M2, between via1 and via2 | metal2 | 0.2 um | 0.205 | 0.600 | 0.34 |
+| lv stripe via2 (main) | via2 | 4 cuts | 0.821 | 1.600 | 0.51 |
+| lv riser, each of two a stripe | metal3 | 0.2 um | 0.411 | 0.600 | 0.68 |
+| lv source riser landing on vss_low | via3 | 2 cuts | 0.411 | 0.800 | 0.51 |
+| lv drain riser landing on sp or sn | via3 | 11 cuts | 0.411 | 4.400 | 0.09 |
+| vss_low bus, each half | metal4 | 5 um | 7.846 | 10.000 | 0.78 |
+| sp and sn buses, each half | metal4 | 4.5 um | 6.881 | 9.000 | 0.76 |
+| vss pad landing on its vss_low | via4 | 100 cuts | 7.846 | 40.000 | 0.20 |
+| vss pin pads, each half | metal5 | 5 um | 7.846 | 10.000 | 0.78 |
+| cascode stripe contacts | contact | 29 cuts | 0.841 | 8.700 | 0.10 |
+| cascode stripe M1, beyond via1 | metal1 | 0.26 um | 0.210 | 0.360 | 0.58 |
+| cascode stripe via1 | via1 | 18 cuts | 0.841 | 7.200 | 0.12 |
+| cascode stripe M2, to the via2 half | metal2 | 0.2 um | 0.421 | 0.600 | 0.70 |
+| cascode source via2, via3 and via4, each | via2 | 12 cuts | 0.841 | 4.800 | 0.18 |
+| cascode source M3 and M4 pads | metal3 | 0.5 um | 0.841 | 1.000 | 0.84 |
+| cascode source riser | metal5 | 0.6 um | 0.841 | 1.200 | 0.70 |
+| cascode source landing on sp or sn | via4 | 11 cuts | 0.841 | 4.400 | 0.19 |
+| cascode drain via2 | via2 | 12 cuts | 0.841 | 4.800 | 0.18 |
+| cascode drain riser, over its via2 | metal3 | 0.5 um | 0.841 | 1.000 | 0.84 |
+| cascode drain riser, above | metal3 | 0.6 um | 0.841 | 1.200 | 0.70 |
+| cascode drain landing on dp or dn | via3 | 10 cuts | 0.841 | 4.000 | 0.21 |
+| dp and dn buses, each half | metal4 | 4 um | 6.857 | 8.000 | 0.86 |
+| dp and dn strap landing on M5 | via4 | 32 cuts | 6.857 | 12.800 | 0.54 |
+| dp and dn strap landing on TopMetal1 | topvia1 | 8 cuts | 6.857 | 11.200 | 0.61 |
+| dp and dn straps, each half | topmetal1 | 2.2 um | 6.857 | 33.000 | 0.21 |
+| dp and dn pins, each way | topmetal1 | 2.2 um | 6.857 | 33.000 | 0.21 |
+| cascode gate line, each row | metal1 | 0.6 um | 0.355 | 0.600 | 0.59 |
+| vcas2 via1 to via4, each, each row | via1 | 2 cuts | 0.355 | 0.800 | 0.44 |
+| vcas2 TopVia1, each row | topvia1 | 1 cut | 0.355 | 1.400 | 0.25 |
+| vcas2 strap and pin | topmetal1 | 1.64 um | 0.711 | 24.600 | 0.03 |
+| gmp line and pin | metal2 | 0.6 um | 0.404 | 1.200 | 0.34 |
+| gmn line and pin | metal2 | 0.6 um | 0.404 | 1.200 | 0.34 |
+| gap line and pin | metal2 | 0.6 um | 0.573 | 1.200 | 0.48 |
+| gan line and pin | metal2 | 0.6 um | 0.573 | 1.200 | 0.48 |
+| gate stubs, one unit's share | metal2 | 0.4 um | 0.287 | 0.800 | 0.36 |
 
-The worst ratio is 0.86, on the dp and dn buses, each half. The core at 15af151 ran to 4.66 with the same currents, on the sp_low and sn_low buses:
+The worst ratio is 0.86, on the dp and dn buses, each half. The core at 15af151 ran to 4.59 with the same currents, on the sp_low and sn_low buses:
 
 | Conductor at 15af151 | Layer | Width | Peak (mA) | Limit (mA) | Ratio |
 |---|---|---|---|---|---|
-| sp_low and sn_low buses | metal4 | 1.5 um | 13.974 | 3.000 | 4.66 |
-| sp_high and sn_high buses | metal4 | 1.5 um | 13.974 | 3.000 | 4.66 |
-| dp and dn buses at their end pins | metal4 | 2.5 um | 13.767 | 5.000 | 2.75 |
-| lv riser, one a stripe | metal3 | 0.26 um | 0.831 | 0.600 | 1.39 |
-| vss label, M1 to M3 stacked | stack | 1 um | 15.867 | 5.000 | 3.17 |
+| sp_low and sn_low buses | metal4 | 1.5 um | 13.761 | 3.000 | 4.59 |
+| sp_high and sn_high buses | metal4 | 1.5 um | 13.761 | 3.000 | 4.59 |
+| dp and dn buses at their end pins | metal4 | 2.5 um | 13.714 | 5.000 | 2.74 |
+| lv riser, one a stripe | metal3 | 0.26 um | 0.821 | 0.600 | 1.37 |
+| vss label, M1 to M3 stacked | stack | 1 um | 15.691 | 5.000 | 3.14 |
 
 ## Antennas
 
