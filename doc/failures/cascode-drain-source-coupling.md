@@ -54,18 +54,32 @@ band of this loop.
 
     signoff sim benches/core.toml cm_loop --corner ff,ff_hot_high --at code=7 -j 2 --out build/cm_loop
 
-RESULTS
+At a89a9f8 it gave the following, each band with its ringing frequency, the
+time constant of its envelope and the cycles it takes to fall to 10% of its
+peak:
+
+| Corner | Kick | Supply band | Loop band |
+|---|---|---|---|
+| ff | pulse at idle | 1.16 GHz, 5.96 ns, 15 cycles | 10.74 GHz, 0.92 ns, 16 cycles |
+| ff | pulse at 3 dBm | 1.16 GHz, 5.91 ns, 15 cycles | 10.74 GHz, 1.09 ns, 18 cycles |
+| ff | vdd2 bump at idle | 1.16 GHz, 5.96 ns, 15 cycles | 0.16 mV at most, against 44 mV below 5 GHz |
+| ff_hot_high | pulse at idle | 1.16 GHz, 5.98 ns, 15 cycles | 10.46 GHz, 2.48 ns, 48 cycles |
+| ff_hot_high | pulse at 3 dBm | 1.16 GHz, 5.92 ns, 15 cycles | 10.42 GHz, 2.49 ns, 48 cycles |
+| ff_hot_high | vdd2 bump at idle | 1.16 GHz, 5.97 ns, 15 cycles | 0.15 mV at most, against 44 mV below 5 GHz |
 
 Every case rings down. The supply resonance of the bond wire with the
 decoupling sits at 1.16 GHz and decays with the wire's own 2L/R of about 6 ns,
 so it is down to 10% after about 15 cycles (13 ns). The loop's resonance near
-10.5 GHz is the lighter damped one. The bump on vdd2 barely reaches it, since
-the decoupling shorts it out above 5 GHz.
+10.5 GHz is the lighter damped one, with a Q near 31 at ff and near 81 at
+ff_hot_high, and the 3 dBm tone barely changes it. It takes 48 cycles, 4.6 ns,
+to fall to 10% at ff_hot_high, so it is quiet but with little to spare. The
+bump on vdd2 barely reaches it, since the decoupling shorts the supply out
+above 5 GHz.
 
-The decoupling is chosen for the supply paragraph of the datasheet. 20 pF holds
-each supply under 3.3 ohm at 2.44 GHz and under 1.6 ohm at 4.88 GHz, where the
-core's even-harmonic current returns through the balun's centre tap, against
-the 10 ohm tap resistor and the 170 ohm tank loads. With a 1 nH wire it
-resonates at 1.16 GHz, half the band frequency. More capacitance moves that
+The decoupling is chosen for the supply paragraph of the datasheet. With the
+1 nH wire beside it, 20 pF holds each supply at about 4 ohm at 2.44 GHz and
+1.7 ohm at 4.88 GHz, where the core's even-harmonic current returns through the
+balun's centre tap, against the 10 ohm tap resistor and the 170 ohm tank loads.
+With the wire it resonates at 1.16 GHz, about half the band frequency. More capacitance moves that
 resonance down but does not make it decay faster, since the time constant is
 set by the wire alone.
