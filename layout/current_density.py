@@ -350,8 +350,8 @@ def document(script_path, record_path, script, currents, factor, header):
     out.append("")
     out.append("The core is mirrored about the main and auxiliary row. Each lv stripe has a riser up and a "
                "riser down into identical halves, so each riser carries half of its stripe, and each half "
-               "of the core carries half of every bus, strap and pin current. A finger's stripe carries "
-               "two fingers. Contacts, via1 and via2 cover the same length of an lv stripe, so its M1 and M2 "
+               "of the core carries half of every bus, strap and pin current. A stripe inside a unit "
+               "serves the two fingers beside it. Contacts, via1 and via2 cover the same length of an lv stripe, so its M1 and M2 "
                "carry no more than one cut's share along it. Every row below uses the larger of the p and n "
                "currents.")
     out.append("")

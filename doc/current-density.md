@@ -28,7 +28,7 @@ The drive search landed at 2.960 dBm, so every current below is raised by 1.0046
 | pin_gap | 0.573 |
 | pin_gan | 0.573 |
 
-The core is mirrored about the main and auxiliary row. Each lv stripe has a riser up and a riser down into identical halves, so each riser carries half of its stripe, and each half of the core carries half of every bus, strap and pin current. A finger's stripe carries two fingers. Contacts, via1 and via2 cover the same length of an lv stripe, so its M1 and M2 carry no more than one cut's share along it. Every row below uses the larger of the p and n currents.
+The core is mirrored about the main and auxiliary row. Each lv stripe has a riser up and a riser down into identical halves, so each riser carries half of its stripe, and each half of the core carries half of every bus, strap and pin current. A stripe inside a unit serves the two fingers beside it. Contacts, via1 and via2 cover the same length of an lv stripe, so its M1 and M2 carry no more than one cut's share along it. Every row below uses the larger of the p and n currents.
 
 | Conductor | Layer | Width or cuts | Peak (mA) | Limit (mA) | Ratio |
 |---|---|---|---|---|---|

@@ -51,7 +51,7 @@ through a scratch configuration that names it as the core's extraction:
     signoff extract signoff/output_stage.toml output_stage
     python3 -m molpad.gain_trace build/extracted/output_stage.spice --out build/gain_trace --corner tt --corner ss_hot
 
-Each row is the gain gained by taking that group out, at a89a9f8.
+Each row gives the gain that comes back when that group is taken out, at a89a9f8.
 
 | Capacitors taken out | Total (fF) | Gain at tt (dB) | Gain at ss_hot (dB) |
 |---|---|---|---|
