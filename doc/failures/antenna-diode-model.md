@@ -16,8 +16,9 @@ transit time set to zero or with a 0.3 V offset that keeps it reverse biased.
 The auxiliary gates idle at 0.29 to 0.45 V over the corners and at 0 V with DS
 off, and the main gates at 0.72 to 0.87 V, but both go below ground in the
 power-up transients. We first moved only the auxiliary gates to another
-diode; powerup at ss_hot then still stalled, and its first transient ran in
-21 s once the main gates' dantenna was taken out as well.
+diode (a26a893). powerup at ss_hot then still stalled, and its first transient
+ran in 21 s once the main gates' dantenna was taken out of a scratch copy as
+well.
 
 Every gate line now takes a dpantenna, a p+ diode in an n-well, with the well
 on vcas2 at about 1.8 V. No gate comes within a diode drop of it in operation,
