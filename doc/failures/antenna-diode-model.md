@@ -14,8 +14,8 @@ transit time of 0.7 us. A lone dantenna driven to 0.4 V below ground at
 2.44 GHz did not finish 16 ns in a minute, and finished at once with the
 transit time set to zero or with a 0.3 V offset that keeps it reverse biased.
 The auxiliary gates idle at 0.29 to 0.45 V over the corners and at 0 V with DS
-off, and the main gates at 0.72 to 0.87 V, but both go below ground in the
-power-up transients. We first moved only the auxiliary gates to another
+off, and the main gates at 0.72 to 0.87 V, but both go below ground in some of
+the power-up transients. We first moved only the auxiliary gates to another
 diode (a26a893). powerup at ss_hot then still stalled, and its first transient
 ran in 21 s once the main gates' dantenna was taken out of a scratch copy as
 well.
