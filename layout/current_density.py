@@ -32,6 +32,9 @@ ANTENNA_DIODE = 20000
 DIODE_LEAST_UM2 = 0.16
 # bottom plate of each 36 um cap_cmim in output_coupling, with its 0.6 um of Metal5 around the MIM
 PLATE_UM2 = (36 + 2 * 0.6) ** 2
+# gate metal of one side in the core at 15af151: two 0.5 um M2 lines over the
+# row, two M3 ties between them, M1 stubs and the generator's straps
+BEFORE_GATE_METAL_UM2 = {"main": 55.4, "aux": 88.6}
 
 CURRENTS = ("pout_dbm", "main_finger_ma", "cas_finger_ma", "low_p_ma", "low_n_ma", "pin_vss_ma", "pin_dp_ma",
             "pin_dn_ma", "pin_vcas2_ma", "pin_gmp_ma", "pin_gmn_ma", "pin_gap_ma", "pin_gan_ma")
@@ -311,7 +314,8 @@ def antennas(script):
         gate = device["w"] * device["l"]
         core = gate_metal(script, row)
         rows.append({"gates": pins, "gate": gate, "core": core, "ratio": (PLATE_UM2 + core) / gate,
-                     "plate_only": PLATE_UM2 / gate, "diode": diode})
+                     "plate_only": PLATE_UM2 / gate, "diode": diode,
+                     "before": (PLATE_UM2 + BEFORE_GATE_METAL_UM2[row]) / gate})
     return rows
 
 
@@ -378,14 +382,16 @@ def document(script_path, record_path, script, currents, factor, header):
                f"one, so every gate line carries a kit diode inside the core. Each is a dpantenna whose well "
                f"sits on vcas2, because the gates go below ground at power-up and with DS off, where the "
                f"dantenna model stalls ngspice. The ratio below counts the plate and the core's own gate "
-               f"metal, and any route between them adds to it.")
+               f"metal, and any route between them adds to it. The core at 15af151 had no diode, so "
+               f"its ratio stood against the limit of {ANTENNA_PLAIN} with little left for that route.")
     out.append("")
-    out.append("| Gates | Gate (um2) | Plate alone | With core metal | Limit without diode | "
-               "Limit with diode | Diode area (um2) |")
-    out.append("|---|---|---|---|---|---|---|")
+    out.append("| Gates | Gate (um2) | Plate alone | With core metal | At 15af151, no diode | "
+               "Limit without diode | Limit with diode | Diode area (um2) |")
+    out.append("|---|---|---|---|---|---|---|---|")
     for row in antennas(script):
         out.append(f"| {row['gates']} | {row['gate']:.2f} | {row['plate_only']:.0f} | {row['ratio']:.0f} | "
-                   f"{ANTENNA_PLAIN} | {ANTENNA_DIODE} | {row['diode']:.2f} (least {DIODE_LEAST_UM2}) |")
+                   f"{row['before']:.0f} | {ANTENNA_PLAIN} | {ANTENNA_DIODE} | {row['diode']:.2f} "
+                   f"(least {DIODE_LEAST_UM2}) |")
     out.append("")
     return "\n".join(out)
 

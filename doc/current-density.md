@@ -83,9 +83,9 @@ The worst ratio is 0.86, on the dp and dn buses, each half. The core at 15af151 
 
 ## Antennas
 
-Each gate line ends outside the core on the Metal5 bottom plate of a 36 um cap_cmim, 1384 um2 with its surround. The SG13G2 Layout Rules, section Antenna Rules, allow a metal to gate area ratio of 200 without a protection diode and 20000 with one, so every gate line carries a kit diode inside the core. Each is a dpantenna whose well sits on vcas2, because the gates go below ground at power-up and with DS off, where the dantenna model stalls ngspice. The ratio below counts the plate and the core's own gate metal, and any route between them adds to it.
+Each gate line ends outside the core on the Metal5 bottom plate of a 36 um cap_cmim, 1384 um2 with its surround. The SG13G2 Layout Rules, section Antenna Rules, allow a metal to gate area ratio of 200 without a protection diode and 20000 with one, so every gate line carries a kit diode inside the core. Each is a dpantenna whose well sits on vcas2, because the gates go below ground at power-up and with DS off, where the dantenna model stalls ngspice. The ratio below counts the plate and the core's own gate metal, and any route between them adds to it. The core at 15af151 had no diode, so its ratio stood against the limit of 200 with little left for that route.
 
-| Gates | Gate (um2) | Plate alone | With core metal | Limit without diode | Limit with diode | Diode area (um2) |
-|---|---|---|---|---|---|---|
-| gmp, gmn | 7.80 | 177 | 183 | 200 | 20000 | 0.61 (least 0.16) |
-| gap, gan | 13.00 | 106 | 111 | 200 | 20000 | 0.61 (least 0.16) |
+| Gates | Gate (um2) | Plate alone | With core metal | At 15af151, no diode | Limit without diode | Limit with diode | Diode area (um2) |
+|---|---|---|---|---|---|---|---|
+| gmp, gmn | 7.80 | 177 | 183 | 185 | 200 | 20000 | 0.61 (least 0.16) |
+| gap, gan | 13.00 | 106 | 111 | 113 | 200 | 20000 | 0.61 (least 0.16) |
