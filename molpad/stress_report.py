@@ -10,7 +10,6 @@ from pathlib import Path
 from molpad.bench import ROOT
 from molpad.stress import BEAT, CLASSES, PERIODS, SETTLE, SINGLE_STOP, START_DBM, peak_at
 
-SWEPT = ("ff", "ff_hot_high")
 CORNERS = ("tt", "ss", "ss_hot", "ff", "ff_hot_low", "ff_hot_high", "ss_bcs", "ff_wcs")
 
 
@@ -54,15 +53,15 @@ def load(folders):
     for corner in CORNERS:
         if corner not in found:
             raise ReportError(f"no stress run at {corner}")
-    for corner in SWEPT:
-        if not found[corner].get("sweep") or "two_tone" not in found[corner]:
-            raise ReportError(f"the run at {corner} has no sweep")
+        if rank(found[corner]) == 0:
+            raise ReportError(f"the run at {corner} has only its 3 dBm point and no sweep")
+        if found[corner].get("sweep") and "two_tone" not in found[corner]:
+            raise ReportError(f"the sweep at {corner} has no two-tone point")
     return found
 
 
-def swept(found):
-    """Corners with more than the 3 dBm point, in the report's order: the full sweeps and those that stop at a set power."""
-    return [corner for corner in CORNERS if corner in SWEPT or "top_dbm" in found[corner]]
+def two_tone_corners(found):
+    return [corner for corner in CORNERS if "two_tone" in found[corner]]
 
 
 def volts(peak):
@@ -116,7 +115,7 @@ def render(found, commands, commit):
     out += ["", "## Summary", ""]
     out += ["| Corner | 1 dB compression (dBm) | " + " | ".join(f"{title(key)} at rating (dBm)" for key in keys)
             + " | Largest crest factor at 3 dBm (dB) |", "|" + "---|" * (3 + len(keys))]
-    for corner in swept(found):
+    for corner in CORNERS:
         result = found[corner]
         beyond = f"above {result['points'][-1]['pout_dbm']:.2f}" if "top_dbm" in result else None
         cells = [corner, dbm(result["p1db_dbm"], beyond or "not reached")]
@@ -128,10 +127,12 @@ def render(found, commands, commit):
         out.append("| " + " | ".join(cells) + " |")
     out += ["", "The crest factor is the distance from 3 dBm to the single-tone power at which the first device "
             "reaches its rating, because the peaks follow the envelope. The two-tone table tests that reading "
-            "against the single tone at the same envelope power. A sweep that stops at a set power gives "
-            "\"above\" its last point where nothing was reached.", ""]
+            "against the single tone at the same envelope power. A full sweep ends at its first point past 1 dB "
+            "compression, and \"not reached\" means that no device of the class reached its rating up to that "
+            "point. A sweep that stops at a set power gives \"above\" its last point where nothing was reached.",
+            ""]
 
-    for corner in swept(found):
+    for corner in CORNERS:
         result = found[corner]
         out += [f"## Single tone at {corner}", ""]
         out += [f"Supplies {result['vdd']} V and {result['vdd2']} V. The small-drive gain is "
@@ -144,7 +145,7 @@ def render(found, commands, commit):
             "envelope power, from the sweep.", ""]
     out += ["| Corner | Tones (dBm) | Peak envelope power (dBm) | " + " | ".join(f"{title(key)} (V) | Single tone (V) | Set by" for key in keys) + " |",
             "|" + "---|" * (3 + 3 * len(keys))]
-    for corner in SWEPT:
+    for corner in two_tone_corners(found):
         result = found[corner]
         two = result["two_tone"]
         cells = [corner, f"{two['low_dbm']:.2f}, {two['high_dbm']:.2f}", f"{two['pep_dbm']:.2f}"]

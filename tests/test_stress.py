@@ -280,13 +280,13 @@ def corner_result(corner, with_sweep):
     return result
 
 
-def write_runs(folder, corners, skip=()):
+def write_runs(folder, corners, skip=(), unswept=()):
     for corner in corners:
         if corner in skip:
             continue
         path = folder / corner
         path.mkdir(parents=True)
-        (path / "stress.json").write_text(json.dumps(corner_result(corner, corner in stress_report.SWEPT)))
+        (path / "stress.json").write_text(json.dumps(corner_result(corner, corner not in unswept)))
 
 
 def test_report_holds_every_corner_and_marks_a_peak_over_its_rating(tmp_path):
@@ -306,6 +306,21 @@ def test_report_without_a_corner_fails(tmp_path):
         stress_report.load([tmp_path])
 
 
+def test_report_of_a_corner_held_at_3_dbm_alone_fails(tmp_path):
+    write_runs(tmp_path, stress_report.CORNERS, unswept=("ss_hot",))
+    with pytest.raises(stress_report.ReportError, match="ss_hot"):
+        stress_report.load([tmp_path])
+
+
+def test_summary_gives_every_corner_its_rating_powers(tmp_path):
+    write_runs(tmp_path, stress_report.CORNERS)
+    text = stress_report.render(stress_report.load([tmp_path]), ["make stress"], "abc1234")
+    summary = text.split("## Summary")[1].split("## Single tone")[0]
+    for corner in stress_report.CORNERS:
+        assert f"| {corner} | 13.00 | not reached | 4.20 | 5.00 |" in summary
+        assert f"## Single tone at {corner}\n" in text
+
+
 def test_report_of_a_garbled_run_fails(tmp_path):
     write_runs(tmp_path, stress_report.CORNERS)
     (tmp_path / "tt" / "stress.json").write_text('{"corner": "tt", "points": [')
@@ -321,7 +336,7 @@ def partial_result(corner, top_dbm=6.5):
 
 
 def test_report_gives_a_sweep_to_a_set_power_its_own_rows(tmp_path):
-    write_runs(tmp_path, stress_report.CORNERS)
+    write_runs(tmp_path, stress_report.CORNERS, unswept=("ss_bcs",))
     extra = tmp_path / "extra" / "ss_bcs"
     extra.mkdir(parents=True)
     (extra / "stress.json").write_text(json.dumps(partial_result("ss_bcs")))
