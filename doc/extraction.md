@@ -13,31 +13,30 @@ wire-load estimates, because they left it when it became the LVS reference.
 Every other block is schematic in both columns, with its estimated wire loads.
 Both columns come from one pair of runs:
 
-    signoff sim signoff/molpad.toml sparams steps compress powerup --corner tt,ss,ss_hot,ff,ff_hot_high --samples 0 -j 2
-    signoff sim signoff/molpad.toml sparams steps compress powerup --corner tt,ss,ss_hot,ff,ff_hot_high --samples 0 --schematic -j 2
+    signoff sim signoff/molpad.toml sparams steps compress powerup --corner tt,ss,ss_hot,ff,ff_hot_high --samples 0 -j 2 --out build/extraction/extracted
+    signoff sim signoff/molpad.toml sparams steps compress powerup --corner tt,ss,ss_hot,ff,ff_hot_high --samples 0 --schematic -j 2 --out build/extraction/schematic
 
-The figures below are from a89a9f8. The gain stage is being changed at the same
-time, so the table is to be made again from these two commands on the merged
-circuit.
+The figures below are from 624ab0e, the circuit with the redrawn core and the
+gain stage on its hv tank cascodes.
 
 | Figure | tt | ss | ss_hot | ff | ff_hot_high |
 |---|---|---|---|---|---|
-| Gain, code 7 (dB) | 20.47 / 19.66 | 18.85 / 17.76 | 16.69 / 15.44 | 22.88 / 22.52 | 20.52 / 20.03 |
-| Gain, code 0 (dB) | 6.82 / 6.10 | 5.33 / 4.27 | 3.29 / 2.07 | 8.93 / 8.68 | 6.64 / 6.27 |
-| Compression, DS on (dB) | 0.034 / 0.021 | 0.045 / 0.023 | 0.032 / 0.031 | 0.089 / 0.067 | 0.040 / 0.040 |
-| Compression, auxiliaries grounded (dB) | 0.376 / 0.402 | 0.394 / 0.449 | 0.687 / 0.773 | 0.231 / 0.238 | 0.478 / 0.476 |
-| ds_gain_db (dB) | 0.342 / 0.380 | 0.350 / 0.426 | 0.656 / 0.742 | 0.142 / 0.171 | 0.438 / 0.436 |
-| Least K, code 7 | 960 / 1916 | 1568 / 3153 | 1552 / 2882 | 688 / 1479 | 729 / 1437 |
-| Least K, code 0 | 22722 / 46294 | 37708 / 77105 | 36583 / 69271 | 16421 / 36148 | 17132 / 34651 |
-| Gain steps (dB) | 1.836 to 2.031 / 1.817 to 2.023 | 1.815 to 2.015 / 1.810 to 2.012 | 1.781 to 2.006 / 1.777 to 2.003 | 1.913 to 2.056 / 1.886 to 2.047 | 1.888 to 2.052 / 1.860 to 2.042 |
-| Balance at code 7 (dB) | 0 / -0.0014 | 0 / -0.0019 | 0 / -0.0019 | 0 / -0.0011 | 0 / -0.0008 |
-| Balance at code 7 (degrees from 180) | 0 / 0.020 | 0 / 0.017 | 0 / 0.031 | 0 / 0.014 | 0 / 0.023 |
-| S22 (dB) | -3.70 / -4.14 | -4.80 / -5.16 | -4.86 / -5.14 | -2.67 / -3.11 | -2.73 / -3.10 |
-| Power at 3 dBm (mW) | 56.1 / 56.4 | 41.3 / 41.8 | 44.2 / 44.9 | 69.9 / 69.9 | 76.7 / 76.9 |
-| Gain after power-up (dB) | 20.30 / 19.38 | 18.45 / 17.28 | 16.29 / 14.90 | 22.92 / 22.47 | 20.51 / 19.91 |
+| Gain, code 7 (dB) | 19.94 / 19.30 | 19.30 / 18.33 | 16.69 / 15.55 | 21.79 / 21.61 | 18.86 / 18.54 |
+| Gain, code 0 (dB) | 5.99 / 5.42 | 5.47 / 4.54 | 3.01 / 1.92 | 7.70 / 7.57 | 4.82 / 4.57 |
+| Compression, DS on (dB) | 0.018 / 0.004 | 0.035 / 0.001 | 0.136 / 0.162 | 0.086 / 0.059 | 0.082 / 0.087 |
+| Compression, auxiliaries grounded (dB) | 0.408 / 0.441 | 0.421 / 0.483 | 0.831 / 0.951 | 0.246 / 0.256 | 0.545 / 0.549 |
+| ds_gain_db (dB) | 0.390 / 0.437 | 0.386 / 0.483 | 0.695 / 0.789 | 0.161 / 0.198 | 0.463 / 0.461 |
+| Least K, code 7 | 1615 / 3343 | 2082 / 4323 | 2345 / 4471 | 1070 / 2406 | 1357 / 2782 |
+| Least K, code 0 | 39398 / 82806 | 51615 / 108577 | 60048 / 116207 | 25104 / 57296 | 32597 / 68110 |
+| Gain steps (dB) | 1.924 to 2.051 / 1.905 to 2.046 | 1.893 to 2.041 / 1.881 to 2.037 | 1.847 to 2.032 / 1.834 to 2.027 | 1.945 to 2.072 / 1.942 to 2.063 | 1.944 to 2.063 / 1.927 to 2.054 |
+| Balance at code 7 (dB) | 0 / -0.0002 | 0 / -0.0011 | 0 / -0.0002 | 0 / -0.0004 | 0 / 0.0006 |
+| Balance at code 7 (degrees from 180) | 0 / 0.033 | 0 / 0.028 | 0 / 0.049 | 0 / 0.022 | 0 / 0.036 |
+| S22 (dB) | -3.66 / -4.13 | -4.74 / -5.15 | -4.83 / -5.15 | -2.64 / -3.09 | -2.72 / -3.09 |
+| Power at 3 dBm (mW) | 56.5 / 56.8 | 42.4 / 42.8 | 45.3 / 46.0 | 69.2 / 69.2 | 75.4 / 75.6 |
+| Gain after power-up (dB) | 19.89 / 19.12 | 19.02 / 17.94 | 16.40 / 15.09 | 21.92 / 21.64 | 18.97 / 18.53 |
 
-The drawn core costs 0.36 to 1.25 dB of gain, most at the slow corners, and
-the gain row keeps 3.4 dB over its limit at ss_hot. Compression and the DS
+The drawn core costs 0.18 to 1.14 dB of gain, most at the slow corners, and
+the gain row keeps 3.5 dB over its limit at ss_hot. Compression and the DS
 benefit move little, because the drawn core changes the capacitance around
 the devices and not their currents. ds_gain_db below 0.3 dB at ff does not
 fail its row, which the specification holds at tt alone.
@@ -49,44 +48,48 @@ out of a scratch copy of the netlist in turn, and sparams was run on each copy
 through a scratch configuration that names it as the core's extraction:
 
     signoff extract signoff/output_stage.toml output_stage
-    python3 -m molpad.gain_trace build/extracted/output_stage.spice --out build/gain_trace --corner tt --corner ss_hot
+    python3 -m molpad.gain_trace build/extracted/output_stage.spice --out build/gain_trace_CORNER --corner CORNER     (tt, ss_hot)
 
-Each row gives the gain that comes back when that group is taken out, at a89a9f8.
+Each row gives the gain that comes back when that group is taken out, at 9ce479c,
+whose netlists are those of 624ab0e.
 
 | Capacitors taken out | Total (fF) | Gain at tt (dB) | Gain at ss_hot (dB) |
 |---|---|---|---|
-| none (gain with all of them) | | 19.659 | 15.437 |
-| p to n gate | 6.4 | +0.045 | +0.072 |
-| gate to vss | 71.8 | +0.122 | +0.198 |
-| gate to source | 27.9 | +0.131 | +0.184 |
-| gate to drain and vcas2 | 2.7 | +0.007 | +0.010 |
-| source to vss | 428.3 | +0.241 | +0.318 |
-| sp to sn | 89.4 | +0.205 | +0.269 |
-| source to vcas2 | 31.1 | +0.019 | +0.025 |
-| drain to source | 78.4 | -0.094 | -0.051 |
-| drain to vss | 58.6 | +0.034 | +0.090 |
-| dp to dn | 21.1 | +0.045 | +0.125 |
-| drain to vcas2 | 33.0 | +0.021 | +0.052 |
+| none (gain with all of them) | | 19.302 | 15.547 |
+| p to n gate | 6.4 | +0.017 | +0.051 |
+| gate to vss | 71.8 | +0.043 | +0.137 |
+| gate to source | 27.9 | +0.084 | +0.153 |
+| gate to drain and vcas2 | 2.7 | +0.004 | +0.008 |
+| source to vss | 428.3 | +0.252 | +0.333 |
+| sp to sn | 89.4 | +0.214 | +0.282 |
+| source to vcas2 | 31.1 | +0.020 | +0.026 |
+| drain to source | 78.4 | -0.098 | -0.053 |
+| drain to vss | 58.6 | +0.035 | +0.091 |
+| dp to dn | 21.1 | +0.046 | +0.127 |
+| drain to vcas2 | 33.0 | +0.022 | +0.052 |
 | vcas2 to vss | 82.7 | +0.000 | +0.000 |
 
-The steps add up to 0.78 dB at tt and 1.29 dB at ss_hot, against 0.81 dB and
-1.25 dB between the columns above, so the groups account for the loss and the
+The steps add up to 0.64 dB at tt and 1.21 dB at ss_hot, against 0.64 dB and
+1.14 dB between the columns above, so the groups account for the loss and the
 drawn devices themselves (their junction areas as extracted) for little of it.
 
-Most of the loss now sits on the cascode source nodes sp and sn: 0.45 dB at tt
-and 0.59 dB at ss_hot from their capacitance to vss and to each other. The
+Most of the loss sits on the cascode source nodes sp and sn: 0.47 dB at tt
+and 0.62 dB at ss_hot from their capacitance to vss and to each other. The
 cascode's source presents about 1/gm, and the capacitance on it takes signal
 current before it reaches the drain. sp to sn counts twice for the
 differential signal. It comes from the lv risers, which run both ways from
 every stripe beside the source risers and under the vss_low bus, and from the
-buses themselves. The gates cost 0.30 dB at tt. The p to n gate coupling, 13.5
-and 21.5 fF in the core at 15af151, is 2.4 and 4.0 fF here and costs 0.05 dB.
-The drain-to-source coupling adds gain.
+buses themselves. The gates cost 0.15 dB at tt and 0.35 dB at ss_hot. The p
+to n gate coupling, 13.5 and 21.5 fF in the core at 15af151, is 2.4 and 4.0 fF
+here and costs 0.02 dB at tt and 0.05 dB at ss_hot. The drain-to-source
+coupling adds gain.
 
-The core at 15af151 cost 0.75 dB at tt and 1.10 dB at ss_hot against the
-schematic of its day, so the redraw costs 0.06 and 0.15 dB more in exchange for
-conductors within their current limits and twins that match
-(doc/failures/source-node-capacitance.md).
+The same core with the gain stage of a89a9f8 (lv tank cascodes) cost 0.81 dB
+at tt and 1.25 dB at ss_hot, and its gate groups 0.30 dB at tt. With the hv
+cascodes in the gain stage the gate groups cost half as much at tt, which we
+have not traced further. The source groups cost the same. The core at 15af151 cost 0.75 dB at tt and 1.10 dB at ss_hot against
+the schematic of its day, with conductors over their current limits and twins
+that did not match (doc/failures/source-node-capacitance.md).
 
 ## Balance
 
@@ -103,7 +106,8 @@ a scratch copy of that run and the deck run again:
 
     python3 -m molpad.mode_contributions build/signoff/output_stage/spec/mode_conversion/CORNER --out build/contributions/CORNER
 
-Both were run at 2e41abf. The phase of each group tells whether it adds to the
+Both were run at 2e41abf, and `signoff run signoff/output_stage.toml` at
+9ce479c gives the same mode conversion at every corner. The phase of each group tells whether it adds to the
 others or takes from them. Even added without regard to phase, the groups stay
 under a quarter of the limit, so the row no longer passes because asymmetries
 cancel.
