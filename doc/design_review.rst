@@ -10,6 +10,11 @@ the margin goes. Case 13 came from a second reading of the plan. Cases 14
 to 19 came from a review of the changed plan (the drawn core, the model and
 the stress records) after the first circuit met its rows on the schematic,
 with operating points, DC sweeps and transients of one side of the core.
+Cases 20 to 25 came from a review of the signed-off design (the drawn core
+and its extraction, the commands as a new user meets them), and cases 31 and
+36 from a review of the plan for the headroom and the 915 MHz band. Cases 26
+to 30 and 32 to 35 belong to the model and the band and are listed once those
+are built.
 
 .. list-table::
    :header-rows: 1
@@ -203,3 +208,94 @@ with operating points, DC sweeps and transients of one side of the core.
        between 2.3 and 6.8 over the stages and corners.
      - model bench prints beta_gain and beta_core at every corner;
        tests/test_model.py recovers a known beta
+   * - 20
+     - At idle the core's n source bus carried 5.8 mA over 1.5 um of Metal4
+       against the kit's 3 mA, and 13.8 mA at the 3 dBm crest. The drain buses
+       and the vss return ran over their limits next to 1 um end pins.
+     - serious
+     - The core is redrawn as two mirrored halves, each lv stripe with a
+       riser up and one down, with buses sized for the peak current of the
+       3 dBm swing at ff_hot_high and the ports where the current enters. The
+       worst conductor is now the dp and dn bus at 0.86 of its limit, against
+       4.59 on the source buses of the old core.
+     - doc/current-density.md, written by layout/current_density.py from the
+       layout script and the core_currents bench at ff_hot_high
+       (results/core_currents.txt); tests/test_current_density.py; DRC and
+       LVS of signoff/output_stage.toml
+   * - 21
+     - The p and n gate lines ran side by side, 13.5 fF (main) and 21.5 fF
+       (auxiliary) apart, which cost 0.28 dB of gain at tt and 0.42 dB at
+       ss_hot.
+     - moderate
+     - One gate line a side, p above the rows and n below. The extraction
+       gives 2.4 fF and 4.0 fF, which cost 0.02 dB at tt and 0.05 dB at
+       ss_hot.
+     - the extraction's p to n capacitors and the gain trace of
+       doc/extraction.md (molpad/gain_trace.py at tt and ss_hot)
+   * - 22
+     - The core's mode conversion of 0.116% passed because two asymmetries
+       cancelled, and the main gate to vss alone gave 0.31%.
+     - moderate
+     - Every p net and its n twin have the same neighbours at the same
+       spacing, and dp and dn the same distance from the ring. The mode
+       conversion is 0.019% to 0.023% over the five corners, and the
+       magnitudes of every twin group added without regard to phase stay
+       under 0.08%, so no cancellation is needed. The limit stays 0.3%.
+     - mode_conversion row of signoff/output_stage.toml at every corner of
+       signoff/molpad.toml; the twin groups of doc/extraction.md
+       (molpad/mode_contributions.py)
+   * - 23
+     - Each main gate hangs on the Metal5 plate of a 36 um cap_cmim, a metal
+       to gate ratio near 183 against 200 before any route, with no diode.
+     - serious at integration
+     - Each of the four gate lines carries a dpantenna inside the core, its
+       well on vcas2, which lifts the allowed ratio to 20000. The dantenna
+       model stalls ngspice when the gates go below ground at power-up
+       (doc/failures/antenna-diode-model.md). The sign-off's DRC does not run
+       the antenna rules, so the ratios are computed from the script's areas.
+     - LVS of signoff/output_stage.toml with the diodes; the antenna table
+       of doc/current-density.md
+   * - 24
+     - The gain-stage tank cascode reached its 1.5 V rating at 3.29 dBm at
+       ff_hot_high, so two tones of 3 dBm average power overstressed it.
+     - moderate
+     - The tank and dump cascodes are sg13_hv_nmos on a rail of their own
+       (case 31). No device reaches its rating below 7.37 dBm single tone at
+       any corner or crossing, where the output cascodes at ff reach 3.3 V,
+       and the gain-stage devices reach theirs nowhere up to 1 dB compression
+       (doc/attempts/peak_headroom-1.md and -2.md). A further S22 attempt
+       with a back termination met -10 dB but was not kept, because it took
+       the model past its reach at ss_hot (doc/attempts/s22_stretch-4.md).
+     - make stress at every corner and crossing (results/stress.md)
+   * - 25
+     - On a fresh clone `make sim` stopped for want of the layout, GAIN=9
+       printed code 7 labelled code 9, and GAIN=0 stopped on the code-7 gain
+       row.
+     - serious
+     - Every target that simulates the core draws it first. make refuses a
+       GAIN or CORNER outside the configuration before any run, with one
+       line. Below code 7 make sim prints the figures, says that the limits
+       are those of code 7, and exits 0 when only such rows read missed.
+     - tests/test_makefile.py; tests/test_configuration.py (molpad.sim_status);
+       make sim on a fresh clone
+   * - 31
+     - hv tank cascodes with their gates on vdd need about 1 V of gate to
+       source, so the finger drains would fall to about 0.08 V at ss and the
+       stage would lose 4 to 8 dB of gain.
+     - serious
+     - The hv cascode gates sit on vcas_gain, a rail from vdd2 set by an hv
+       replica over an lv device at the finger density, and the steering
+       drivers are latches on that rail. The finger drains sit from 0.40 V
+       (ff_hot_low) to 0.48 V (ss_bcs) (doc/attempts/peak_headroom-2.md), and
+       the gain at ss_hot is 15.55 dB.
+     - sparams and compress at ss and ss_hot in the sign-off run; make stress
+       at every corner and crossing (the latches and rail devices as classes
+       of their own)
+   * - 36
+     - The band switches, when off at ff and 2.75 V, follow the drains and
+       reach their ratings at 3.7 to 5.2 dBm, or swing below ground.
+     - moderate
+     - Not built yet. The switches come with the 915 MHz band, with their
+       nodes biased as the plan gives, and the stress sweep gets them as
+       classes of their own in both bands.
+     - make stress in both bands, once the band is built
