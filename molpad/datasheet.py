@@ -442,7 +442,16 @@ def core_area(path):
     return area, f"`{CORE_COMMAND}` (verdict {report.get('verdict', '')}) on the sources of commit {commit}"
 
 
-def integration_section(spec, corners, signoff_run, stress_text, stress_path, core_report):
+def core_figure(core_report):
+    """The core's area as printed, and its run. Read before the plots are rewritten, which marks the tree dirty."""
+    try:
+        area, core_run = core_area(core_report)
+    except Missing as reason:
+        return f"missing ({reason})", f"`{CORE_COMMAND}`"
+    return f"{area:.0f} um2", core_run
+
+
+def integration_section(spec, corners, signoff_run, stress_text, stress_path, core):
     """Lines of the section that gives the figures an integrator asks for, each with its run."""
     lines = ["## Figures for integration", ""]
     lines.append("Each figure names its run in the Run column, and a figure whose run is missing says why in "
@@ -466,11 +475,7 @@ def integration_section(spec, corners, signoff_run, stress_text, stress_path, co
                                 [(corner, rated.get(corner, f"missing (the summary has no sweep at {corner})"))
                                  for corner in stress_corners]))
     lines.append("")
-    try:
-        area, core_run = core_area(core_report)
-        area_text = f"{area:.0f} um2"
-    except Missing as reason:
-        area_text, core_run = f"missing ({reason})", f"`{CORE_COMMAND}`"
+    area_text, core_run = core
     lines.append(f"Area of the drawn core (output_stage, {CORE_AREA}): {area_text} (run C).")
     lines.append("")
     lines.append("Runs:")
@@ -572,6 +577,7 @@ def write(args):
     except json.JSONDecodeError as error:
         raise DatasheetError(f"{report_path}: {error}") from None
     signoff_commit = run_commit(report)
+    core = core_figure(args.core_report)
     rows = read_rows()
     corners = read_corners()
     corner_names = [corner["name"] for corner in corners]
@@ -798,8 +804,7 @@ def write(args):
 
     signoff_run = (f"`{SIGNOFF_COMMAND}` (signoff {report.get('version', '')}, verdict {report.get('verdict', '')}) "
                    f"on the sources of commit {signoff_commit}")
-    text.extend(integration_section(values_path.parent, corner_names, signoff_run, stress_text, stress_path,
-                                    args.core_report))
+    text.extend(integration_section(values_path.parent, corner_names, signoff_run, stress_text, stress_path, core))
 
     add("## Integration")
     add("")

@@ -332,7 +332,8 @@ def test_core_area_from_its_own_report(tmp_path):
 def test_integration_section_names_its_runs(spec, tmp_path):
     report = core_report(tmp_path / "report.json", 4100.4704)
     text = "\n".join(datasheet.integration_section(spec, ["tt", "ss"], "`signoff run signoff/molpad.toml` on abc1234",
-                                                   STRESS, Path("results/stress.md"), report))
+                                                   STRESS, Path("results/stress.md"),
+                                                   datasheet.core_figure(report)))
     row = next(line for line in text.splitlines() if line.startswith("| Available source power"))
     assert row.split(" | ")[2:] == ["-16.72", "missing (no compress run at ss code 7)", "A |"]
     assert "| ff_hot_high | 3.29 dBm (Gain-stage fingers and cascodes) |" in text
@@ -342,5 +343,5 @@ def test_integration_section_names_its_runs(spec, tmp_path):
     assert "on commit abc1234" in text and "--corner tt,ff -j 4" in text
     (tmp_path / "report.json").unlink()
     text = "\n".join(datasheet.integration_section(spec, ["tt"], "run A", STRESS, Path("results/stress.md"),
-                                                   tmp_path / "report.json"))
+                                                   datasheet.core_figure(tmp_path / "report.json")))
     assert "output_stage.area_um2): missing (" in text
