@@ -37,8 +37,8 @@ numpy. `make test` also needs KLayout, patch, scipy, matplotlib and pytest.
 
 | Command | Time on 8 cores |
 |---|---|
-| `make sim CORNER=tt GAIN=7` | 3 min 19 s on a fresh clone of commit 8812677, because each bench runs one simulation at a time |
-| `make test` | 13 min 52 s, the last measured CI run of `.ci/run` |
+| `make sim CORNER=tt GAIN=7` | 3 min 16 s on a fresh clone of commit 261120b, because each bench runs one simulation at a time |
+| `make test` | 15 min 14 s, the CI run of `.ci/run` on commit 624ab0e |
 
 ## Results
 
@@ -48,10 +48,13 @@ other block schematic with its estimated wire loads, and the model means the
 describing-function model fed by that netlist's own sweeps and AC run. The Run
 column names the run of each figure:
 
-- A: `signoff run signoff/molpad.toml` on commit cda24d3, SIGNOFF PASS (spec/values.csv and the bench logs in build/signoff/molpad)
-- B: `signoff run signoff/output_stage.toml`, in `.ci/run` on commit cb732c4
-- C: `make mc` on commit 956956b (results/mc.md)
-- D: `make twotone CORNER=ss` on commit 3933fe8 (results/twotone.md)
+- A: `signoff run signoff/molpad.toml` on commit 9ce479c, SIGNOFF PASS (spec/values.csv and the bench logs in build/signoff/molpad)
+- B: `signoff run signoff/output_stage.toml` on commit 9ce479c, SIGNOFF PASS
+- C: `make mc` on commit baf8f1d (results/mc.md)
+- D: `make twotone CORNER=ss` on commit 9e6804c, with a document left uncommitted (results/twotone.md)
+
+Commit 9ce479c holds the netlists of 624ab0e, the redrawn core with the gain
+stage on hv tank cascodes.
 
 The corners are the specification's tt (1.2 V, 2.5 V, 27 C), ss (1.08 V,
 2.25 V, -40 C), ss_hot (1.08 V, 2.25 V, 85 C) and ff (1.32 V, 2.75 V, -40 C),
@@ -61,28 +64,29 @@ the transistor figures of the extracted core beside the schematic.
 
 | Figure | Limit | tt | Worst corner | Bench | Source | Run |
 |---|---|---|---|---|---|---|
-| Gain at code 7 | at least 12 dB | 19.72 dB | 15.59 dB (ss_hot) | sparams | extracted core | A |
-| Compression at 3 dBm, DS on | at most 0.6 dB | 0.021 dB | 0.066 dB (ff) | compress | extracted core | A |
-| DS benefit | at least 0.3 dB at tt | 0.342 dB | | compress | extracted core | A |
-| OIP3, least single-point intercept from -20 to 0 dBm a tone | at least 15 dBm (stretch 18 dBm) | 19.75 dBm | 19.75 dBm (tt) | model | model | A |
-| Model against transistors, gain at 3 dBm | at most 0.25 dB | 0.043 dB | 0.082 dB (ss) | model | model and extracted core | A |
-| Every gain step | 1.6 to 2.4 dB | 1.80 to 2.02 dB | 1.77 dB (ss_hot) | steps | extracted core | A |
-| Largest step sigma, 30 samples | at most 0.1 dB | 0.016 dB (step 1) | | steps | extracted core | A |
-| Balance sigma at code 7, 30 samples | | 0.015 dB, 0.098 degrees | | steps | extracted core | C |
-| Rollett K, 0.5 to 8 GHz, codes 0 and 7 | above 1 | 1968 | 1492 (ff_hot_high) | sparams | extracted core | A |
-| Power at 3 dBm, code 7 | at most 115 mW | 56.1 mW | | compress | extracted core | A |
-| Gain of a tone after power-up | at least 12 dB | 19.43 dB | 15.08 dB (ss_hot) | powerup | extracted core | A |
-| Bias settling after the supplies | at most 10 us | 0.59 us | 0.84 us (ss_hot) | powerup | extracted core | A |
-| S22 at code 7 (stretch) | at most -10 dB | -3.72 dB | -2.74 dB (ff_hot_high) | sparams | extracted core | A |
-| Core mode conversion at 2.44 GHz | at most 0.3% | 0.116% | 0.116% (ss) | mode_conversion | extracted core | B |
-| Two-tone intercept at -12 dBm a tone | | | 21.09 dBm (ss) | twotone | extracted core | D |
+| Gain at code 7 | at least 12 dB | 19.30 dB | 15.55 dB (ss_hot) | sparams | extracted core | A |
+| Compression at 3 dBm, DS on | at most 0.6 dB | 0.004 dB | 0.162 dB (ss_hot) | compress | extracted core | A |
+| DS benefit | at least 0.3 dB at tt | 0.437 dB | | compress | extracted core | A |
+| OIP3, least single-point intercept from -20 to 0 dBm a tone | at least 15 dBm (stretch 18 dBm) | 19.23 dBm | 19.23 dBm (tt) | model | model | A |
+| Model against transistors, gain at 3 dBm | at most 0.25 dB | 0.047 dB | 0.158 dB (ss_hot) | model | model and extracted core | A |
+| Every gain step | 1.6 to 2.4 dB | 1.91 to 2.05 dB | 1.83 dB (ss_hot) | steps | extracted core | A |
+| Largest step sigma, 30 samples | at most 0.1 dB | 0.015 dB (step 1) | | steps | extracted core | A |
+| Balance sigma at code 7, 30 samples | | 0.024 dB, 0.123 degrees | | steps | extracted core | C |
+| Rollett K, 0.5 to 8 GHz, codes 0 and 7 | above 1 | 3343 | 2406 (ff) | sparams | extracted core | A |
+| Power at 3 dBm, code 7 | at most 115 mW | 56.8 mW | | compress | extracted core | A |
+| Gain of a tone after power-up | at least 12 dB | 19.12 dB | 15.09 dB (ss_hot) | powerup | extracted core | A |
+| Bias settling after the supplies | at most 10 us | 0.60 us | 0.86 us (ss_hot) | powerup | extracted core | A |
+| S22 at code 7 (stretch) | at most -10 dB | -4.13 dB | -3.09 dB (ff_hot_high) | sparams | extracted core | A |
+| Core mode conversion at 2.44 GHz | at most 0.3% | 0.021% | 0.023% (ss_hot) | mode_conversion | extracted core | B |
+| Two-tone intercept at -12 dBm a tone | | | 21.31 dBm (ss) | twotone | extracted core | D |
 
 Compression is the magnitude of the gain change from each mode's own
 small-drive gain to 3 dBm delivered, so the figures at tt, ss and ff are in
-fact slight expansions. S22 is a stretch row and is not met. Three recorded
-attempts (doc/attempts) reached -10 dB only with a back termination that takes
-the gain-stage tank past its device rating at ff_hot_high. signoff/pending
-lists what is not met, with its reason.
+fact slight expansions. S22 is a stretch row and is not met. Four recorded
+attempts (doc/attempts) reached -10 dB only with a back termination, and the
+last of them, made once the gain stage had its headroom, took the model past
+its swept reach at ss_hot and OIP3 at ss under the stretch row, so none was
+kept. signoff/pending lists what is not met, with its reason.
 
 ### Linearity and the model
 
@@ -99,50 +103,67 @@ result of the swept curves beside the Eq. (8) result.
 
 | Corner | oip3_dbm | Fourier result (dBm) | gain3_model_db | gain3_tran_db | agree_db |
 |---|---|---|---|---|---|
-| tt | 19.75 | 19.84 | 19.784 | 19.740 | 0.043 |
-| ss | 19.80 | 18.88 | 17.893 | 17.811 | 0.082 |
-| ss_hot | 22.09 | 19.29 | 15.614 | 15.544 | 0.070 |
-| ff | 20.72 | 19.90 | 22.597 | 22.584 | 0.012 |
-| ff_hot_high | 23.96 | 24.07 | 20.076 | 20.066 | 0.010 |
+| tt | 19.23 | 20.05 | 19.346 | 19.299 | 0.047 |
+| ss | 20.10 | 18.86 | 18.412 | 18.322 | 0.090 |
+| ss_hot | 22.86 | 19.38 | 15.535 | 15.377 | 0.158 |
+| ff | 19.33 | 20.16 | 21.688 | 21.673 | 0.015 |
+| ff_hot_high | 21.99 | 22.05 | 18.464 | 18.452 | 0.012 |
 
 All from run A. iaux halves at slow and cold (doc/attempts/oip3_stretch-1.md),
-which took the cold corner from 16.8 dBm to 19.8 dBm. Against the two-tone
-transients at ss (run D) the model reads IM3 2.6 dB high at -12 dBm a tone and
-7.5 dB high at -6 dBm, because the transistors' IM3 passes through a null near
--3 dBm a tone that the model does not reproduce, so the model's intercept is
-the lower of the two there.
+which took the cold corner from 16.8 dBm to 19.8 dBm. At ss_hot the knee
+chain (oip3_dbm) reads 3.5 dB above the exact Fourier result of the same
+sweeps, so the gated figure there is not on the safe side of the model's own
+sweeps.
+
+Against the two-tone transients at ss (run D), the model's intercept is the
+lower of the two from -12 to -2 dBm a tone, by 1.2 dB at -12 dBm and 4.9 dB
+at -6 dBm, where the transistors' IM3 flattens. At 0 dBm a tone the
+transistors' IM3 has risen faster than the model's, and the model reads
+0.63 dB above them (25.64 against 25.01 dBm). There is no two-tone record
+on this circuit at the other corners, so the model is not shown to be on the
+safe side anywhere but at ss below 0 dBm a tone.
 
 ### Device voltages
 
-The output power at which the first device reaches its rating (sg13_lv 1.5 V
-and sg13_hv 3.3 V, on every terminal pair including the bulk), from `make
-stress` (results/stress.md):
+No device may see more than its rating (sg13_lv 1.5 V and sg13_hv 3.3 V, on
+every terminal pair including the bulk). `make stress` sweeps a single tone at
+code 7 from 3 dBm to just past 1 dB compression at every corner and crossing
+(results/stress.md, commit 6711426, whose netlists are those of 624ab0e):
 
-| Corner | First device at its rating | Output cascodes at 3.3 V | 1 dB compression |
-|---|---|---|---|
-| ff | 4.82 dBm (gain-stage tank cascode, drain to bulk) | 6.15 dBm | 13.59 dBm |
-| ff_hot_high | 3.29 dBm (gain-stage tank cascode, drain to bulk) | 6.92 dBm | 10.47 dBm |
+| Corner | First device at its rating | 1 dB compression |
+|---|---|---|
+| tt | 11.25 dBm, output cascode | 11.01 dBm |
+| ss | none up to 11.25 dBm | 11.01 dBm |
+| ss_hot | none up to 8.09 dBm | 7.95 dBm |
+| ff | 7.37 dBm, output cascode | 13.09 dBm |
+| ff_hot_high | 9.00 dBm, output cascode | 9.70 dBm |
+| ff_hot_low | none up to 8.07 dBm | 7.83 dBm |
+| ss_bcs | none up to 11.50 dBm | 11.50 dBm |
+| ff_wcs | 7.38 dBm, output cascode | 12.77 dBm |
 
-At 3 dBm single tone every peak is within its rating at every corner and
-crossing, and the least margin is 8 mV, on the gain-stage tank at
-ff_hot_high (1.492 V). The tank sits at vdd, so on a 1.32 V supply it has
-0.18 V of swing left. A signal with a crest factor, such as two tones, must
-stay within the same peak: at 3 dBm average the whole circuit allows a crest
-factor of 0.29 dB at ff_hot_high and 1.82 dB at ff, set by the gain stage on
-1.32 V. The devices on 2.75 V alone (the hv cascodes) allow 3.15 dB at ff and
-3.92 dB at ff_hot_high. Two tones of 0 dBm each take the tank to 1.53 V at ff
-and 1.58 V at ff_hot_high.
+The output cascodes reach 3.3 V from their drain to the bulk at the crest of
+the drain swing. The rated output power, the least power at
+which a device reaches its rating, is therefore 7.37 dBm, and two tones of
+3 dBm average power (6 dBm peak envelope power) stay within every rating. Two
+tones of 0 dBm each take the output cascodes to 3.21 V at ff_wcs and the
+gain-stage tank cascodes to 1.58 V at ff_hot_high. The tank and dump cascodes
+of the gain stage are sg13_hv on a rail of their own, vcas_gain, and reach
+2.00 V at most (ff_wcs) against 3.3 V. Before that change the lv tank
+cascodes reached 1.5 V at 3.29 dBm at ff_hot_high
+(doc/attempts/peak_headroom-1.md and -2.md).
 
 ### Crossings
 
 The crossings that the specification's ranges allow were run once outside CI
 with `make crossings` (results/crossings.md): ff at 85 C with low supplies,
 ff at 85 C with high supplies, ss devices with bcs passives and ff devices
-with wcs passives. No block stops working and no binding row is missed there.
-After the iaux change the compression and model benches ran again at the
-three crossings outside CI, and the OIP3 stretch row is missed at ff_wcs
-(17.26 dBm on the model), which signoff/pending lists. The fast-hot
-high-supply case is kept in CI as the fifth corner.
+with wcs passives. No block stopped working and no binding row was missed
+there. Those runs predate the redrawn core and the hv tank cascodes, and only
+the stress sweep above has been run at the crossings since. On the circuit of
+624ab0e the model bench stops at ff_wcs, because the damping exponent of one
+stage's fit reaches its bound of 12, so the OIP3 stretch row has no figure
+there (signoff/pending). The fast-hot high-supply case is kept in CI as the
+fifth corner.
 
 ## Sign-off
 
