@@ -3,6 +3,7 @@
 import math
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -58,6 +59,18 @@ def chain(corner, first, second):
     return model.Chain(first, second, corner.gate, k_mid, k_out, gain=corner.load)
 
 
+@dataclass
+class Built:
+    """The model at one corner: both chains and what they were made from."""
+
+    corner: gmsweep.Corner
+    stages: tuple
+    knee: model.Chain       # knee terms and the damped bias-point term
+    fourier: model.Chain    # exact Fourier result of the swept curves
+    term: tuple
+    swept: dict
+
+
 def build(deck):
     """Everything the model needs at one corner, from its own runs."""
     corner = gmsweep.corner_run(deck)
@@ -66,7 +79,14 @@ def build(deck):
     extra = dynamic_factor(term[0])
     first, second = gmsweep.stages(corner, swept, extra)
     exact = (model.SweptStage(swept["gain_stage"]), model.SweptStage(swept["core_sum"], extra=extra))
-    return corner, (first, second), chain(corner, first, second), chain(corner, *exact), term, swept
+    return Built(corner, (first, second), chain(corner, first, second), chain(corner, *exact), term, swept)
+
+
+def intercepts_at(built, tone_dbm):
+    """Single-point intercepts (dBm) of both chains at one output tone power, and the lower."""
+    knee = measure.oip3_dbm(built.knee.two_tone(built.knee.tone_drive(tone_dbm)))
+    fourier = measure.oip3_dbm(built.fourier.two_tone(built.fourier.tone_drive(tone_dbm)))
+    return {"knee": knee, "fourier": fourier, "lower": min(knee, fourier)}
 
 
 def at_3dbm(path):
@@ -92,10 +112,12 @@ def main():
     folder = Path(environment.get("SIGNOFF_DIR", "."))
     deck = gmsweep.Deck(folder, environment)
     try:
-        corner, (first, second), eq8, fourier, term, swept = build(deck)
+        built = build(deck)
     except BiasError as error:
         print(f"{error}, so no figures")
         return 0
+    corner, (first, second), eq8, fourier, term, swept = (built.corner, built.stages, built.knee, built.fourier,
+                                                          built.term, built.swept)
     gain3_model, change_model = at_3dbm(eq8)
     gain3_fourier, change_fourier = at_3dbm(fourier)
 

@@ -81,7 +81,7 @@ def measure_points(folder, environment, small, workers=WORKERS):
 def model_points(folder, environment, points):
     """The model's IM3 and intercept at each measured tone power, from the model bench's own runs."""
     folder.mkdir(parents=True, exist_ok=True)
-    chain = model_bench.build(gmsweep.Deck(folder, environment))[2]
+    chain = model_bench.build(gmsweep.Deck(folder, environment)).knee
     found = []
     for point in points:
         if "failed" in point:
