@@ -16,7 +16,11 @@ GM1 ?= build/gmsweep/tt/gm1.csv
 TWOTONE ?= results/twotone.csv
 GAIN_CURVES := signoff sim benches/datasheet.toml gain_curves --corner tt --out $(CURVES)/gain
 COMPRESSION_CURVE := signoff sim benches/datasheet.toml compression_curve --corner tt --at code=7 --out $(CURVES)/compression
-TWOTONE_RUN = signoff sim benches/records.toml twotone --corner $(CORNER) --out build/twotone/$(CORNER)
+TWOTONE_JOBS ?= 2
+TWOTONE_WORKERS ?= 3
+TWOTONE_RUN = TWOTONE_WORKERS=$(TWOTONE_WORKERS) signoff sim benches/records.toml twotone --corner $(TWOTONE_CORNERS) -j $(TWOTONE_JOBS) --out $(TWOTONE_OUT)
+MC_CORNERS := ss,ss_hot
+MC_RUN = signoff sim $(CONFIG) model compress --corner $(MC_CORNERS) --at code=7 --samples $(SAMPLES) -j $(JOBS) --out build/mc_ds
 GMSWEEP_RUN = signoff sim benches/records.toml gmsweep --corner $(CORNER) --out build/gmsweep/$(CORNER)
 MODEL_RUN = signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
 DYNAMIC_RUN = signoff sim benches/records.toml dynamic --corner $(CORNER) --out build/dynamic/$(CORNER)
@@ -38,6 +42,33 @@ ifneq ($(filter sim compress twotone gmsweep model dynamic,$(GOALS)),)
   corner_check := $(shell $(PYTHON) -m molpad.configuration $(CONFIG) --check '$(CORNER)' 2>&1)
   ifneq ($(.SHELLSTATUS),0)
     $(error $(corner_check))
+  endif
+endif
+
+# make twotone runs every corner and writes the record in results/. CORNER=X
+# given to make runs that corner alone and writes build/twotone/X/twotone.md
+# and .csv, so one corner never replaces the record of all of them. A corner
+# holds TWOTONE_WORKERS two-tone runs and the model's run beside them.
+ifneq ($(filter twotone,$(GOALS)),)
+  ifneq ($(filter command line environment,$(origin CORNER)),)
+    TWOTONE_CORNERS := $(CORNER)
+    TWOTONE_OUT := build/twotone/$(CORNER)
+    TWOTONE_RECORD := build/twotone/$(CORNER)/twotone
+    TWOTONE_MAKE := make twotone CORNER=$(CORNER)
+  else
+    TWOTONE_CORNERS := $(shell $(PYTHON) -m molpad.configuration $(CONFIG) 2>&1)
+    ifneq ($(.SHELLSTATUS),0)
+      $(error $(TWOTONE_CORNERS))
+    endif
+    ifneq ($(strip $(TWOTONE_TARGETS)),)
+      $(error TWOTONE_TARGETS cuts the points for a trial, so it goes with CORNER=X and never into results/)
+    endif
+    TWOTONE_OUT := build/twotone/all
+    TWOTONE_RECORD := results/twotone
+    TWOTONE_MAKE := make twotone
+  endif
+  ifneq ($(shell [ $$(( ($(TWOTONE_WORKERS) + 1) * $(TWOTONE_JOBS) )) -le 8 ] 2>/dev/null && echo ok),ok)
+    $(error TWOTONE_JOBS=$(TWOTONE_JOBS) corners of TWOTONE_WORKERS=$(TWOTONE_WORKERS) points and the model would run more than 8 ngspice processes)
   endif
 endif
 
@@ -70,21 +101,32 @@ compress: layout
 	signoff sim $(CONFIG) compress --corner $(CORNER)
 
 # Mismatch at tt, then the same bench with no mismatch on the drawn core and on
-# the schematic, so that what the layout alone costs shows apart.
+# the schematic, so that what the layout alone costs shows apart. Then the model
+# and compress at ss and ss_hot, whose run holds the nominal figures beside the
+# samples. The commit is read before any run.
 mc: layout
 	@mkdir -p results build
-	signoff sim $(CONFIG) steps --corner tt --samples $(SAMPLES) --out build/mc > build/mc.txt
-	signoff sim $(CONFIG) steps --corner tt --samples 0 --schematic --out build/mc_schematic > build/mc_schematic.txt
-	@{ echo "# Mismatch run of the gain steps and the balance"; echo; \
-	  echo "Written by make mc at commit $$(git describe --always --dirty) with these commands:"; echo; \
+	@commit=$$(git describe --always --dirty); \
+	echo "signoff sim $(CONFIG) steps --corner tt --samples $(SAMPLES)"; \
+	signoff sim $(CONFIG) steps --corner tt --samples $(SAMPLES) --out build/mc > build/mc.txt || exit 1; \
+	echo "signoff sim $(CONFIG) steps --corner tt --samples 0 --schematic"; \
+	signoff sim $(CONFIG) steps --corner tt --samples 0 --schematic --out build/mc_schematic > build/mc_schematic.txt || exit 1; \
+	{ echo "# Mismatch run of the gain steps and the balance"; echo; \
+	  echo "Written by make mc at commit $$commit with these commands:"; echo; \
 	  echo "    signoff sim $(CONFIG) steps --corner tt --samples $(SAMPLES)"; \
 	  echo "    signoff sim $(CONFIG) steps --corner tt --samples 0 --schematic"; echo; \
 	  echo "Drawn core where there is one, with $(SAMPLES) mismatch samples:"; echo; \
 	  echo '```'; cat build/mc.txt; echo '```'; echo; \
 	  echo "Schematic, no mismatch:"; echo; \
-	  echo '```'; cat build/mc_schematic.txt; echo '```'; } > build/mc.md
-	@mv build/mc.md results/mc.md
-	@cat results/mc.md
+	  echo '```'; cat build/mc_schematic.txt; echo '```'; } > build/mc.md; \
+	echo "$(MC_RUN)"; status=0; report=0; \
+	$(MC_RUN) > build/mc_ds.txt 2>&1 || status=$$?; \
+	$(PYTHON) -m molpad.mc_report build/mc_ds --corners $(MC_CORNERS) --samples $(SAMPLES) --commit $$commit \
+	  --command "$(MC_RUN)" --status $$status --printed build/mc_ds.txt >> build/mc.md || report=$$?; \
+	if [ $$report -eq 1 ]; then echo "make mc: results/mc.md was left as it was"; exit 1; fi; \
+	mv build/mc.md results/mc.md; \
+	cat results/mc.md; \
+	if [ $$report -ne 0 ]; then echo "make mc: results/mc.md lists the runs that failed, with their reasons"; exit 1; fi
 
 # Shortest benches at the crossings of the ranges, outside CI
 crossings: layout
@@ -101,20 +143,22 @@ stress: layout
 	$(STRESS_RUN)
 	$(PYTHON) -m molpad.stress_report build/stress/sweep --output results/stress.md --command "$(STRESS_RUN)"
 
-# Two tones at one corner, recorded with any failed point. The commit is read
-# before the run so that the record being rewritten does not mark it dirty.
+# Two tones at every corner, or at CORNER=X alone, recorded with any failed
+# point or corner. The commit is read before the run so that the record being
+# rewritten does not mark it dirty.
 twotone: layout
-	@commit=$$(git describe --always --dirty); status=0; \
-	rm -rf build/twotone/$(CORNER); \
+	@commit=$$(git describe --always --dirty); status=0; report=0; \
+	rm -rf $(TWOTONE_OUT); \
 	echo "$(TWOTONE_RUN)"; $(TWOTONE_RUN) || status=$$?; \
-	$(PYTHON) -m molpad.twotone_report build/twotone/$(CORNER) --commit $$commit \
-	  --command "make twotone CORNER=$(CORNER)" --command "$(TWOTONE_RUN)" \
-	  --markdown results/twotone.md --csv results/twotone.csv || exit 1; \
-	cat results/twotone.md; \
-	if [ $$status -ne 0 ]; then \
-	  echo "make twotone: signoff sim exited $$status at $(CORNER), and results/twotone.md gives each failed point with its reason"; \
-	fi; \
-	exit $$status
+	$(PYTHON) -m molpad.twotone_report $(TWOTONE_OUT) --corners $(TWOTONE_CORNERS) --commit $$commit \
+	  --command "$(TWOTONE_MAKE)" --command "$(TWOTONE_RUN)" \
+	  --markdown $(TWOTONE_RECORD).md --csv $(TWOTONE_RECORD).csv || report=$$?; \
+	if [ $$report -eq 1 ]; then exit 1; fi; \
+	cat $(TWOTONE_RECORD).md; \
+	if [ $$status -ne 0 ] || [ $$report -ne 0 ]; then \
+	  echo "make twotone: signoff sim exited $$status, and $(TWOTONE_RECORD).md gives each failed point and corner with its reason"; \
+	  exit 1; \
+	fi
 
 test: pytest layout signoff pending
 

@@ -42,7 +42,8 @@ let gate = mag(v(xdut.xgain.gatep))
 let tank = mag(v(xdut.n1p))
 let main = mag(v(xdut.gmp))
 let aux = mag(v(xdut.gap))
+let drain = mag(v(xdut.dp))
 let load = mag(v(outp)-v(outn))
-print gate tank main aux load
+print gate tank main aux drain load
 .endc
 .end

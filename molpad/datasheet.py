@@ -298,6 +298,22 @@ def mismatch_sigmas(text, path):
     return sigmas, int(samples.group(1))
 
 
+def twotone_sentence(columns, run):
+    """What the IM3 plot shows, with the corners of the record and the points left out."""
+    corners = list(dict.fromkeys(columns.get("corner", [])))
+    where = f"at {', '.join(corners)}, each corner in its own colour" if corners else "at the corner of the record"
+    sentence = (f"IM3 against output power a tone, from the two-tone transient record (results/twotone.csv) and "
+                f"from the describing-function model at the same tone power, {where}. The record says: {run}.")
+    left_out = columns.get("left_out", [])
+    if left_out:
+        sentence += (f" {len(left_out)} failed rows of the record are not drawn ({'; '.join(left_out)}), and "
+                     "results/twotone.md gives their reasons.")
+    blank = int(sum(value != value for value in columns["model_im3_dbm"]))
+    if blank:
+        sentence += f" The model has no figure at {blank} of the points drawn, where it failed."
+    return sentence
+
+
 def steps_by_corner(values, corners):
     """The seven steps at each corner, in the order the steps bench printed them."""
     steps = {}
@@ -601,7 +617,7 @@ def write(args):
     curves = Path(args.curves)
     gain_run, compression_run = plots.read_run(curves / "gain"), plots.read_run(curves / "compression")
     gm1_run, _ = plots.read_gm1(args.gm1)
-    twotone_run, _ = plots.read_twotone(args.twotone)
+    twotone_run, twotone = plots.read_twotone(args.twotone)
     gain_curves = plots.read_gain_curves(curves / "gain")
     compression = plots.read_compression_curve(curves / "compression")
     picture_commit = git("log", "-1", "--format=%h", "--", f"doc/{CORE_PICTURE}")
@@ -733,8 +749,7 @@ def write(args):
     add("")
     add(f"![gm1 against gate swing]({plots.NAMES['gm1']})")
     add("")
-    add(f"IM3 against output power a tone, from the two-tone transient record (results/twotone.csv) and "
-        f"from the describing-function model, at the corner of the record. The record says: {twotone_run}.")
+    add(twotone_sentence(twotone, twotone_run))
     add("")
     add(f"![IM3 against output power]({plots.NAMES['im3']})")
     add("")

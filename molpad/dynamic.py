@@ -90,7 +90,7 @@ def main():
     rows.append(("whole_core_db", "whole circuit, core (tank to drain)", change_db((tank_s, drain_s), (tank_l, drain_l))))
 
     # core with coupling and balun from a tank-node source, as the model bench runs it
-    block = model_bench.block_points(deck, corner)
+    block = [tuple(abs(phasor) for phasor in point) for point in model_bench.block_points(deck, corner)]
     rows.append(("tank_source_db", "tank nodes from a source (gate to drain current)", change_db(*block)))
     amplitudes = (block[0][0], block[1][0])
 
@@ -108,8 +108,8 @@ def main():
     rows.append((f"resistor_{LOW_FREQ[0] / 1e6:.0f}mhz_db", f"{resistance:.0f} ohm load, {LOW_FREQ[0] / 1e9:g} GHz", core.change(amplitudes, resistor, LOW_FREQ[0])[0]))
 
     # the swept curve's describing function at the same amplitudes
-    harmonics = swept["core_sum"].harmonics(np.array(amplitudes))[0]
-    rows.append(("swept_curve_db", "DC-swept curve, Fourier", change_db((amplitudes[0], harmonics[0]), (amplitudes[1], harmonics[1]))))
+    fundamentals = swept["core_sum"].fundamental(np.array(amplitudes))
+    rows.append(("swept_curve_db", "DC-swept curve, Fourier", change_db((amplitudes[0], fundamentals[0]), (amplitudes[1], fundamentals[1]))))
 
     print(f"main-gate amplitude {amplitudes[1]:.4f} V at 3 dBm out, {amplitudes[0]:.4f} V small")
     print(f"gate_large_v = {amplitudes[1]:.5g}")

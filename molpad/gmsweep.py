@@ -19,8 +19,12 @@ CORE_REACH, CORE_STEP = 0.45, 0.001
 # the 1.41 times that the two-tone envelope reaches at 0 dBm a tone. No knee
 # comes nearer the bias than one tone at -20 dBm, the lowest power of the
 # intercept figure, because nearer knees only stand in for the bias-point gm3.
+# The damping is fitted over the tones of the intercept figure, with 1 dB more
+# at the top for the compression of the drive.
 FIT_SPAN = 1.6
 LOWEST_TONE_DBM = -20.0
+HIGHEST_TONE_DBM = 0.0
+TONE_MARGIN_DB = 1.0
 
 
 class Deck:
@@ -65,6 +69,7 @@ class Corner:
     tank: float
     main: float
     aux: float
+    drain: float
     load: float      # differential load voltage for 1 V of EMF
 
     @property
@@ -77,6 +82,11 @@ class Corner:
         """Source EMF amplitude of one tone at the lowest power of the intercept figure."""
         return model.peak(LOWEST_TONE_DBM) / self.load
 
+    def tones(self, coupling):
+        """Amplitudes of one tone at a stage input over the powers of the intercept figure."""
+        top = model.peak(HIGHEST_TONE_DBM + TONE_MARGIN_DB) / self.load
+        return coupling * np.geomspace(self.emf_lowest, top, model.DAMPING_TONES)
+
 
 def corner_run(deck):
     text = deck.run("model_ac.sp", "ac")
@@ -85,13 +95,19 @@ def corner_run(deck):
     gains = printed(text, "gain")
     if len(gains) != 8:
         raise RuntimeError(f"the AC run printed {len(gains)} gains, not 8")
-    couplings = {name: printed(text, name)[-1] for name in ("gate", "tank", "main", "aux", "load")}
+    couplings = {name: printed(text, name)[-1] for name in ("gate", "tank", "main", "aux", "drain", "load")}
     return Corner(levels, gains, **couplings)
 
 
 def sweeps(deck, corner):
-    """The gain stage's p side, and the core's p side with both gates, the main alone and the auxiliary alone."""
+    """The gain stage's p side, and the core's p side with both gates, the main alone and the auxiliary alone.
+
+    Each stage's drain follows its load line, the AC run's drain amplitude per
+    volt of gate in antiphase, because a drain held fixed hides the distortion
+    of a finger or cascode that the swing pushes towards triode.
+    """
     deck.run("model_sweep.sp", "sweep", aux_ratio=f"{corner.aux / corner.main:.6g}",
+             tank_ratio=f"{corner.tank / corner.gate:.6g}", drain_ratio=f"{corner.drain / corner.main:.6g}",
              gain_reach=GAIN_REACH, gain_step=GAIN_STEP, core_reach=CORE_REACH, core_step=CORE_STEP,
              **{name: f"{value:.6g}" for name, value in corner.levels.items()})
     found = {}
@@ -101,11 +117,12 @@ def sweeps(deck, corner):
     return found
 
 
-def stages(corner, swept, extra=None):
-    """Eq. (8) stages of the gain stage and the core, with the dynamic term on the core."""
+def stages(corner, swept, gain_extra=None, core_extra=None):
+    """Knee stages of the gain stage and the core, each with its block term when given."""
     made = []
-    for name, coupling, term in (("gain_stage", corner.gate, None), ("core_sum", corner.main, extra)):
-        made.append(model.Stage.from_sweep(swept[name], extra=term, reach=FIT_SPAN * corner.emf3 * coupling,
+    for name, coupling, term in (("gain_stage", corner.gate, gain_extra), ("core_sum", corner.main, core_extra)):
+        made.append(model.Stage.from_sweep(swept[name], corner.tones(coupling), extra=term,
+                                           reach=FIT_SPAN * corner.emf3 * coupling,
                                            nearest=corner.emf_lowest * coupling))
     return tuple(made)
 
@@ -113,6 +130,7 @@ def stages(corner, swept, extra=None):
 def stage_lines(name, stage):
     lines = [f"gm1_{name}_s = {stage.g1:.5g}", f"gm3_{name} = {stage.gm3:.5g}"]
     if stage.beta is not None:
+        lines.append(f"damping_{name}_v = {stage.corner:.5g}")
         lines.append(f"beta_{name} = {stage.beta:.5g}")
     for index, knee in enumerate(stage.knees, start=1):
         lines.append(f"{name}_knee{index}_v = {knee.voltage:.5g}")

@@ -7,6 +7,10 @@ import numpy as np
 
 LOAD_OHM = 100.0
 
+# floor of a two-tone window: products up to this order, and the clearance in spacings
+FLOOR_ORDER = 100
+FLOOR_CLEARANCE = 5
+
 
 class MeasureError(ValueError):
     """A waveform or a figure that can't give a trustworthy answer."""
@@ -95,6 +99,26 @@ def compression_db(small_gain_db, large_gain_db):
     return abs(small_gain_db - large_gain_db)
 
 
+def _two_tone_lines(time, value, low, high, periods_of_spacing):
+    """Peak amplitude of a line at any frequency, read over the last whole periods of the tone spacing.
+
+    The waveform is resampled on a uniform grid of 64 points a period of twice
+    the higher tone and correlated with the line.
+    """
+    if not 0 < low < high:
+        raise MeasureError(f"tones {low!r} and {high!r} Hz are not in order")
+    window = periods_of_spacing / (high - low)
+    time, value, start, span = _window(time, value, 1.0 / window, 1)
+    count = max(64 * int(round(2 * high * window)), 1024)
+    grid = start + span * np.arange(count) / count
+    samples = np.interp(grid, time, value)
+
+    def line(freq):
+        return abs(2.0 * np.mean(samples * np.exp(-2j * math.pi * freq * grid)))
+
+    return line
+
+
 def two_tone(time, value, low, high, periods_of_spacing=1, load_ohm=LOAD_OHM):
     """Output powers of both tones and both third-order products of a two-tone waveform.
 
@@ -102,19 +126,68 @@ def two_tone(time, value, low, high, periods_of_spacing=1, load_ohm=LOAD_OHM):
     frequencies lie at multiples of the spacing from each other, so each is
     read free of the other three.
     """
-    if not 0 < low < high:
-        raise MeasureError(f"tones {low!r} and {high!r} Hz are not in order")
-    spacing = high - low
-    window = periods_of_spacing / spacing
-    time, value, start, span = _window(time, value, 1.0 / window, 1)
-    count = max(64 * int(round(2 * high * window)), 1024)
-    grid = start + span * np.arange(count) / count
-    samples = np.interp(grid, time, value)
+    line = _two_tone_lines(time, value, low, high, periods_of_spacing)
 
     def power(freq):
-        return dbm(abs(2.0 * np.mean(samples * np.exp(-2j * math.pi * freq * grid))), load_ohm)
+        return dbm(line(freq), load_ohm)
 
     return {"low": power(low), "high": power(high), "im3_low": power(2 * low - high), "im3_high": power(2 * high - low)}
+
+
+def product_order(freq, low, high, most=FLOOR_ORDER):
+    """Lowest order |m| + |n| of an intermodulation product m·low + n·high at ±freq, or None above most."""
+    spacing = high - low
+    best = None
+    for total in range(-most, most + 1):
+        for target in (freq, -freq):
+            # m + n = total puts the product at total·low + n·spacing
+            steps = (target - total * low) / spacing
+            n = round(steps)
+            if abs(steps - n) > 1e-6:
+                continue
+            order = abs(total - n) + abs(n)
+            if order <= most and (best is None or order < best):
+                best = order
+    return best
+
+
+def floor_frequencies(low, high, periods_of_spacing=1):
+    """Frequencies below three times the lower tone at which a two-tone window reads its numerical floor.
+
+    Each lies a whole number of window bins from the lower tone, so the tones
+    and their odd-order products are orthogonal to it over the window, and no
+    product up to order FLOOR_ORDER falls on it.
+    """
+    spacing = high - low
+    bin_width = spacing / periods_of_spacing
+    second = (0.0, spacing, 2 * low, low + high, 2 * high)
+    found = []
+    for index in range(-int(low / bin_width), int(2 * low / bin_width) + 1):
+        freq = low + index * bin_width
+        if not 0 < freq < 3 * low:
+            continue
+        # A one-beat window reads a line at a whole multiple of the spacing
+        # (DC and the second-order products) into every half-integer bin as
+        # 1/(pi·offset), so bins near those lines are left out.
+        if min(abs(freq - line) for line in second) < FLOOR_CLEARANCE * spacing:
+            continue
+        if product_order(freq, low, high) is None:
+            found.append(freq)
+    return found
+
+
+def two_tone_floor(time, value, low, high, periods_of_spacing=1, load_ohm=LOAD_OHM):
+    """Largest line (dBm) at the floor frequencies of a two-tone waveform, and its frequency.
+
+    It is read over the same window and with the same transform as two_tone.
+    """
+    frequencies = floor_frequencies(low, high, periods_of_spacing)
+    if not frequencies:
+        raise MeasureError(f"tones {low!r} and {high!r} Hz leave no frequency free of low-order products")
+    line = _two_tone_lines(time, value, low, high, periods_of_spacing)
+    levels = [line(freq) for freq in frequencies]
+    worst = int(np.argmax(levels))
+    return {"dbm": dbm(levels[worst], load_ohm), "freq": frequencies[worst]}
 
 
 def im3_dbc(powers):

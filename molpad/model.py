@@ -1,4 +1,9 @@
-"""Describing functions after "Analysis and implementation of derivative superposition for a power amplifier driver", Section 2."""
+"""Describing functions of the two stages, after "Analysis and implementation of derivative superposition for a power amplifier driver", Section 2.
+
+The paper gives the third harmonic of a knee set and of the damped bias-point
+gm3. We carry the fundamental instead, derived from the same terms, because
+two tones through a stage are read from its single-tone fundamental.
+"""
 
 import math
 import os
@@ -17,9 +22,10 @@ KNEE_FLOOR = 1e-3
 KNEE_EDGE = 3
 BIAS_WINDOW = 0.03
 BIAS_DEGREE = 5
-BETA_LOW, BETA_HIGH, BETA_STEP = 1.0, 12.0, 0.05
+BETA_LOW, BETA_HIGH, BETA_START = 1.0, 12.0, 3.0
+DAMPING_TONES = 17
+NULL_SHARE = 0.1
 FOURIER_POINTS = 4096
-GRID_POINTS = 512
 ENVELOPE_POINTS = 4096
 TABLE_STEPS = 2048
 SEARCH_STEPS = 60
@@ -59,21 +65,11 @@ def _checked(swing, *values):
 # one tone and two tones through a current function
 
 def single_tone(current, amplitude, points=FOURIER_POINTS):
-    """Fundamental and third harmonic of current(A cos θ), as signed cosine amplitudes."""
+    """Fundamental of current(A cos θ), as a signed cosine amplitude."""
     amplitude = np.asarray(amplitude, dtype=float)
     theta = 2 * math.pi * np.arange(points) / points
     samples = current(amplitude[..., None] * np.cos(theta))
-    fundamental = 2 * np.mean(samples * np.cos(theta), axis=-1)
-    third = 2 * np.mean(samples * np.cos(3 * theta), axis=-1)
-    return fundamental, third
-
-
-def two_tone_grid(current, tone, points=GRID_POINTS):
-    """One tone and the (2, -1) product of current(a cos θ1 + a cos θ2), summed over a grid of both phases."""
-    theta = 2 * math.pi * np.arange(points) / points
-    swing = tone * (np.cos(theta)[:, None] + np.cos(theta)[None, :])
-    coefficient = np.fft.fft2(current(swing)) / points ** 2
-    return 2 * coefficient[1, 0].real, 2 * coefficient[2, -1].real
+    return 2 * np.mean(samples * np.cos(theta), axis=-1)
 
 
 def _envelope(points=ENVELOPE_POINTS):
@@ -90,15 +86,16 @@ def first_zone(fundamental, envelope):
 
 def _envelope_tones(output, phi):
     def line(k):
-        return np.mean(output * np.exp(-1j * k * phi)).real
+        return complex(np.mean(output * np.exp(-1j * k * phi)))
     return {"low": line(0), "high": line(1), "im3_low": line(-1), "im3_high": line(2)}
 
 
 def two_tone_envelope(fundamental, tone, points=ENVELOPE_POINTS):
     """Tones and third-order products of two equal tones through a single-tone describing function.
 
-    The input envelope is r(φ) = a(1 + e^jφ). Returns signed amplitudes keyed
-    like measure.two_tone: low and high tones, im3_low and im3_high.
+    The input envelope is r(φ) = a(1 + e^jφ). Returns complex amplitudes keyed
+    like measure.two_tone: low and high tones, im3_low and im3_high. A real
+    describing function gives real ones, signed.
     """
     phi, envelope = _envelope(points)
     return _envelope_tones(first_zone(fundamental, tone * envelope), phi)
@@ -176,19 +173,6 @@ def fit_knees(swing, gm1, most=KNEE_MOST, floor=KNEE_FLOOR, nearest=0.0):
     return KneeFit(knees, float(g1), float(gm2), _rms(residual))
 
 
-def knee_current(knees, swing):
-    """Current of a knee set alone, zero from the nearest knee below the bias to the nearest above."""
-    swing = np.asarray(swing, dtype=float)
-    total = np.zeros_like(swing)
-    for knee in knees:
-        V, K = knee.voltage, knee.strength
-        if V >= 0:
-            total += np.where(swing > V, K / 2 * (swing - V) ** 2, 0.0)
-        else:
-            total -= np.where(swing < V, K / 2 * (swing - V) ** 2, 0.0)
-    return total
-
-
 # knee and damped terms
 
 def _engaged(amplitude, voltage):
@@ -197,20 +181,12 @@ def _engaged(amplitude, voltage):
     return engaged, np.where(engaged, amplitude, 1.0)
 
 
-def knee_third(knees, amplitude):
-    """Third harmonic of a knee set, (2/15π)·K·(A² - V²)^(5/2)/A³ for each knee below A."""
-    # Eq. (4) prints 4/15π and Eq. (6) gm3/48; both are twice the true Fourier
-    # amplitude, so we use 2/15π here and gm3·A³/24 in the damped term.
-    total = 0.0
-    for knee in knees:
-        engaged, A = _engaged(amplitude, knee.voltage)
-        V = abs(knee.voltage)
-        total = total + np.where(engaged, 2 / (15 * math.pi) * knee.strength * (A ** 2 - V ** 2) ** 2.5 / A ** 3, 0.0)
-    return total + np.zeros(np.shape(amplitude))
-
-
 def knee_fundamental(knees, amplitude):
-    """Change of the fundamental from a knee set, (K·A²/π)(s - s³/3 - c·θ0) for each knee below A."""
+    """Change of the fundamental from a knee set, (K·A²/π)(s - s³/3 - c·θ0) for each knee below A.
+
+    It is the fundamental of the knee current K/2·(v - V)² beyond V, whose third
+    harmonic is the paper's Eq. (4). With c = V/A, s = sqrt(1 - c²) and θ0 = acos(c).
+    """
     total = 0.0
     for knee in knees:
         engaged, A = _engaged(amplitude, knee.voltage)
@@ -221,28 +197,20 @@ def knee_fundamental(knees, amplitude):
     return total + np.zeros(np.shape(amplitude))
 
 
-def _damping(amplitude, v1, beta):
-    if v1 is None or beta is None:
-        return 1.0
-    return 1 + (np.asarray(amplitude, dtype=float) / abs(v1)) ** beta
+def damping(amplitude, corner, beta):
+    """1 + (A/corner)^β, the damping of the paper's Eq. (7) with a corner of its own."""
+    return 1 + (np.asarray(amplitude, dtype=float) / corner) ** beta
 
 
-def damped_third(gm3, amplitude, v1=None, beta=None):
-    """Eq. (7) in real amplitudes, gm3·A³/24 / (1 + (A/V1)^β); undamped without a knee."""
+def damped_fundamental(gm3, amplitude, corner=None, beta=None):
+    """Change of the fundamental from the bias-point gm3, gm3·A³/8, damped when a corner is given.
+
+    gm3·A³/8 is the fundamental of the cubic term of the paper's Eq. (5), as
+    gm3·A³/24 is its third harmonic (the paper's Eq. (6) prints gm3/48).
+    """
     amplitude = np.asarray(amplitude, dtype=float)
-    return gm3 * amplitude ** 3 / 24 / _damping(amplitude, v1, beta)
-
-
-def damped_fundamental(gm3, amplitude, v1=None, beta=None):
-    """Change of the fundamental from the damped small-signal term, gm3·A³/8 / (1 + (A/V1)^β)."""
-    amplitude = np.asarray(amplitude, dtype=float)
-    return gm3 * amplitude ** 3 / 8 / _damping(amplitude, v1, beta)
-
-
-def combined_third(knees, gm3, beta, amplitude):
-    """Eq. (8): knee terms plus the damped small-signal term."""
-    v1 = knees[0].voltage if knees else None
-    return knee_third(knees, amplitude) + damped_third(gm3, amplitude, v1, beta)
+    term = gm3 * amplitude ** 3 / 8
+    return term if corner is None else term / damping(amplitude, corner, beta)
 
 
 # swept curve
@@ -265,8 +233,8 @@ class Sweep:
     def current_at(self, swing):
         return self._spline(swing)
 
-    def harmonics(self, amplitude):
-        """Exact fundamental and third harmonic of I(bias + A cos θ)."""
+    def fundamental(self, amplitude):
+        """Exact fundamental of I(bias + A cos θ)."""
         amplitude = np.asarray(amplitude, dtype=float)
         if np.any(amplitude > self.reach) or np.any(amplitude < 0):
             raise ModelError(f"amplitude {np.max(amplitude):.4g} V lies outside the swept reach of {self.reach:.4g} V")
@@ -290,40 +258,45 @@ class Sweep:
         return Sweep(self.swing[inside], self.current[inside])
 
 
-# damping exponent
+# damping corner and exponent
 
-def beta_amplitudes(v1, count=33):
-    return np.geomspace(abs(v1) / 2, 2 * abs(v1), count)
+def fit_damping(knees, gm3, exact, tones):
+    """Corner and β of the damping for which a knee stage gives the IM3 of an exact fundamental.
 
-
-def fit_beta(knees, gm3, amplitudes, target):
-    """β for which Eq. (8) best matches a target third harmonic, compared as target/A³."""
-    knees = _sorted(knees)
-    if not knees:
-        raise ModelError("β needs a knee to damp against")
+    exact is the swept curve's Fourier fundamental as a function of amplitude,
+    and tones the amplitudes of each of two tones over which the IM3 of both
+    must agree. The linear term gives no IM3, so g1 drops out. Each tone's error
+    is taken relative to the exact IM3, or to a tenth of the undamped
+    gm3·a³/8 where the exact IM3 passes through a null.
+    """
     if gm3 == 0:
-        raise ModelError("β is undefined with no gm3 at the bias")
-    amplitudes = np.asarray(amplitudes, dtype=float)
-    target = np.asarray(target, dtype=float)
-    if amplitudes.shape != target.shape or not np.all(np.isfinite(target)):
-        raise ModelError("target third harmonic is garbled")
+        raise ModelError("the damping is undefined with no gm3 at the bias")
+    tones = np.asarray(tones, dtype=float)
+    if tones.ndim != 1 or tones.size < 3 or np.any(tones <= 0) or not np.all(np.isfinite(tones)):
+        raise ModelError("the damping needs three or more positive tone amplitudes")
+    knees = _sorted(knees)
+    target = np.array([two_tone_envelope(exact, tone)["im3_low"].real for tone in tones])
+    if not np.all(np.isfinite(target)):
+        raise ModelError("the exact IM3 is not finite")
+    scale = np.abs(target) + NULL_SHARE * abs(gm3) * tones ** 3 / 8
 
-    def misfit(beta):
-        return float(np.sum(((combined_third(knees, gm3, beta, amplitudes) - target) / amplitudes ** 3) ** 2))
+    def misfit(parameters):
+        corner, beta = math.exp(parameters[0]), parameters[1]
 
-    # coarse grid, then Brent between the neighbours of the best point
-    grid = np.arange(BETA_LOW, BETA_HIGH + BETA_STEP / 2, BETA_STEP)
-    values = np.array([misfit(beta) for beta in grid])
-    best = int(np.argmin(values))
-    if np.ptp(values) == 0:
-        raise ModelError("β does not move the third harmonic")
-    if best in (0, grid.size - 1):
-        raise ModelError(f"β hits its bound {grid[best]:g}")
-    result = minimize_scalar(misfit, bounds=(grid[best - 1], grid[best + 1]), method="bounded",
-                             options={"xatol": 1e-6})
+        def fundamental(amplitude):
+            return knee_fundamental(knees, amplitude) + damped_fundamental(gm3, amplitude, corner, beta)
+
+        im3 = np.array([two_tone_envelope(fundamental, tone)["im3_low"].real for tone in tones])
+        return (im3 - target) / scale
+
+    # the envelope of two tones a each reaches 2a
+    low, high = math.log(tones[0] / 4), math.log(8 * tones[-1])
+    start = min(max(abs(knees[0].voltage) if knees else 2 * tones[-1], tones[0]), 4 * tones[-1])
+    result = least_squares(misfit, [math.log(start), BETA_START],
+                           bounds=([low, BETA_LOW], [high, BETA_HIGH]), x_scale=[1.0, 1.0])
     if not result.success:
-        raise ModelError(f"β fit failed: {result.message}")
-    return float(result.x)
+        raise ModelError(f"damping fit failed: {result.message}")
+    return math.exp(result.x[0]), float(result.x[1])
 
 
 # stages
@@ -336,57 +309,49 @@ class _Describing:
     extra = None
 
     def _factor(self, amplitude):
+        """The block term's complex factor, whose phase carries the stage's AM-PM."""
         if self.extra is None:
             return 1.0
-        return np.asarray(self.extra(amplitude), dtype=float)
-
-    def gain(self, amplitude):
-        """Fundamental over g1·A, the compression of this stage alone."""
-        amplitude = np.asarray(amplitude, dtype=float)
-        return self.fundamental(amplitude) / (self.g1 * amplitude)
+        return np.asarray(self.extra(amplitude), dtype=complex)
 
 
 class Stage(_Describing):
-    """Eq. (8) stage: small-signal gm g1 (A/V), knees, gm3 at the bias (A/V³) and β.
+    """Knee stage: small-signal gm g1 (A/V), knees, gm3 at the bias (A/V³), and the damping's corner (V) and β.
 
     extra is an optional callable of the input amplitude that multiplies the
     fundamental, for a dynamic term measured apart from the DC sweep.
     """
 
-    def __init__(self, g1, knees=(), gm3=0.0, beta=None, extra=None):
-        self.g1, self.knees, self.gm3, self.beta, self.extra = g1, _sorted(knees), gm3, beta, extra
-        if self.knees and gm3 != 0 and beta is None:
-            raise ModelError("a stage with knees and gm3 needs β")
-        self.v1 = self.knees[0].voltage if self.knees else None
+    def __init__(self, g1, knees=(), gm3=0.0, corner=None, beta=None, extra=None):
+        if (corner is None) != (beta is None):
+            raise ModelError("the damping needs both its corner and β")
+        self.g1, self.knees, self.gm3, self.extra = g1, _sorted(knees), gm3, extra
+        self.corner, self.beta = corner, beta
 
     @classmethod
-    def from_sweep(cls, sweep, extra=None, reach=None, **rule):
-        """Knees, gm3 and β from one sweep, with g1 from the bias-point fit.
+    def from_sweep(cls, sweep, tones, extra=None, reach=None, **rule):
+        """Knees, gm3 and the damping from one sweep, with g1 from the bias-point fit.
 
-        The knees are fitted within ±reach of the bias when it is given, and β
-        against the whole sweep's Fourier result.
+        The knees are fitted within ±reach of the bias when it is given, and the
+        damping against the IM3 of the whole sweep's Fourier fundamental at the
+        tone amplitudes given.
         """
         g1, gm3 = sweep.bias_point()
         span = sweep if reach is None else sweep.within(reach)
         knees = span.knees(**rule).knees
-        beta = None
-        if knees:
-            amplitudes = beta_amplitudes(knees[0].voltage)
-            beta = fit_beta(knees, gm3, amplitudes, sweep.harmonics(amplitudes)[1])
-        return cls(g1, knees, gm3, beta, extra)
+        exact = SweptStage(sweep).fundamental
+        corner, beta = fit_damping(knees, gm3, exact, tones) if gm3 != 0 else (None, None)
+        return cls(g1, knees, gm3, corner, beta, extra)
 
     def fundamental(self, amplitude):
         amplitude = np.asarray(amplitude, dtype=float)
         linear = (self.g1 * amplitude + knee_fundamental(self.knees, amplitude)
-                  + damped_fundamental(self.gm3, amplitude, self.v1, self.beta))
+                  + damped_fundamental(self.gm3, amplitude, self.corner, self.beta))
         return linear * self._factor(amplitude)
-
-    def third(self, amplitude):
-        return combined_third(self.knees, self.gm3, self.beta, amplitude)
 
 
 class SweptStage(_Describing):
-    """Stage taken from the exact Fourier result of its swept curve."""
+    """Stage taken from the exact Fourier fundamental of its swept curve."""
 
     def __init__(self, sweep, extra=None, steps=TABLE_STEPS):
         self.sweep, self.extra = sweep, extra
@@ -394,22 +359,13 @@ class SweptStage(_Describing):
 
         # tabulate once, because an envelope asks for thousands of amplitudes
         amplitude = np.linspace(0.0, sweep.reach, steps + 1)
-        fundamental, third = sweep.harmonics(amplitude)
-        self._fundamental = CubicSpline(amplitude, fundamental)
-        self._third = CubicSpline(amplitude, third)
+        self._fundamental = CubicSpline(amplitude, sweep.fundamental(amplitude))
 
-    def _checked(self, amplitude):
+    def fundamental(self, amplitude):
         amplitude = np.asarray(amplitude, dtype=float)
         if np.any(amplitude > self.sweep.reach) or np.any(amplitude < 0):
             raise ModelError(f"amplitude {np.max(amplitude):.4g} V lies outside the swept reach of {self.sweep.reach:.4g} V")
-        return amplitude
-
-    def fundamental(self, amplitude):
-        amplitude = self._checked(amplitude)
         return self._fundamental(amplitude) * self._factor(amplitude)
-
-    def third(self, amplitude):
-        return self._third(self._checked(amplitude))
 
 
 # two-stage chain
@@ -484,14 +440,31 @@ class Chain:
             return min(powers["low"], powers["high"])
         return _search(weaker, tone_dbm, peak(tone_dbm) / self.small_gain)
 
+    def alone(self, index):
+        """The chain with stage index kept and the other made linear at its own g1."""
+        stages = [Stage(self.first.g1), Stage(self.second.g1)]
+        stages[index] = (self.first, self.second)[index]
+        return Chain(*stages, self.k_in, self.k_mid, self.k_out, gain=self.small_gain)
+
+    def bound_intercept(self, tone_dbm):
+        """Single-point intercept with the two stages' third-order products added in magnitude.
+
+        Each stage's product is read with the other stage linear, at the drive
+        that gives tone_dbm. Their sum bounds the product of the whole chain
+        for any phase between them, so the intercept credits no cancellation
+        between the stages.
+        """
+        products = 0.0
+        for index in (0, 1):
+            path = self.alone(index)
+            powers = path.two_tone(path.tone_drive(tone_dbm))
+            products += peak(max(powers["im3_low"], powers["im3_high"]))
+        return tone_dbm + (tone_dbm - measure.dbm(products)) / 2
+
     def intercepts(self, low=-20.0, high=0.0, step=0.5):
         """Single-point intercepts P + (P - P_IM3)/2 at output tone powers from low to high dBm."""
         powers = np.arange(low, high + step / 2, step)
         return powers, np.array([measure.oip3_dbm(self.two_tone(self.tone_drive(p))) for p in powers])
-
-    def intercept_dbm(self, low=-20.0, high=0.0, step=0.5):
-        """The least single-point intercept over the tone powers, on the worse side."""
-        return float(np.min(self.intercepts(low, high, step)[1]))
 
 
 # gain steps and mismatch

@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -142,11 +143,44 @@ def read_twotone(path):
     """Tone and IM3 output powers of the two-tone record and of the model, and the record's run.
 
     A corner column, where the record has one, keeps each corner's points apart.
+    A row with a reason under failed has no figures, so it is left out and
+    named under "left_out". A blank model IM3 (the model failed there) reads
+    as nan and is not drawn.
     """
-    comments, columns = read_table(path, TWOTONE_COLUMNS, text_columns=("corner",))
+    comments, cells = read_table(path, (), text_columns=(*TWOTONE_COLUMNS, "corner", "target_dbm", "failed"))
+    missing = [name for name in TWOTONE_COLUMNS if name not in cells]
+    if missing:
+        raise PlotError(f"{path} has no column {', '.join(missing)}")
     if not comments:
         raise PlotError(f"{path} has no first comment line naming its run")
-    return Run(comments[0]), columns
+    count = len(cells["tone_dbm"])
+    reasons = cells.get("failed", [""] * count)
+    kept = [index for index in range(count) if not reasons[index]]
+    if not kept:
+        raise PlotError(f"{path} holds no point that ran")
+
+    def numbers(name, blank=None):
+        values = []
+        for index in kept:
+            text = cells[name][index]
+            try:
+                value = blank if text == "" and blank is not None else float(text)
+            except ValueError:
+                raise PlotError(f"{path}: column {name} holds a value that is not a number") from None
+            if not (math.isfinite(value) or text == ""):
+                raise PlotError(f"{path}: column {name} holds a value that is not finite")
+            values.append(value)
+        return np.array(values)
+
+    columns = {"tone_dbm": numbers("tone_dbm"), "im3_dbm": numbers("im3_dbm"),
+               "model_im3_dbm": numbers("model_im3_dbm", blank=math.nan)}
+    if "corner" in cells:
+        columns["corner"] = [cells["corner"][index] for index in kept]
+    where = [" ".join(filter(None, (cells.get(name, [""] * count)[index] for name in ("corner", "target_dbm"))))
+             for index in range(count)]
+    columns["left_out"] = [f"{where[index] or 'a row'}: {reasons[index]}" for index in range(count) if reasons[index]]
+    # a trial run says on a later comment line that it was cut, and that goes with its name
+    return Run("; ".join(comments)), columns
 
 
 # plots
@@ -218,7 +252,7 @@ def plot_im3(run, columns, path):
     axes.set_xlabel("Output power a tone (dBm)")
     axes.set_ylabel("IM3 output power (dBm)")
     axes.set_title("IM3 of two tones at 2.42 and 2.46 GHz")
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=7, ncol=2)
     _save(figure, run, path)
 
 

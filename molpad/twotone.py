@@ -1,17 +1,28 @@
-"""Two tones at 2.42 and 2.46 GHz through the whole circuit, from -12 to 0 dBm a tone, for the record."""
+"""Two tones at 2.42 and 2.46 GHz through the whole circuit, from -20 to 0 dBm a tone, beside the model."""
 
 import json
 import os
 import sys
+import threading
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from molpad import compress, gmsweep, measure, model_bench, stress
 
-TARGETS_DBM = (-12, -10, -8, -6, -4, -2, 0)
-WORKERS = 4
+TARGETS_DBM = (-20, -16, -12, -10, -8, -6, -4, -2, 0)
+WORKERS = 3
 RUN_ERRORS = (RuntimeError, ValueError, OSError)
+
+# the model's least intercept is taken over the same span as the model bench's oip3_dbm
+MODEL_SPAN_DBM = np.arange(-20.0, 0.25, 0.5)
+
+# A short run for trying the bench, never for the record: its targets are kept
+# in twotone.json beside the full list, and the report says the run was cut.
+CUT_VARIABLE = "TWOTONE_TARGETS"
+WORKERS_VARIABLE = "TWOTONE_WORKERS"
 
 
 def label(target_dbm):
@@ -29,6 +40,26 @@ def figures(powers):
         "im3_dbc": measure.im3_dbc(powers),
         "oip3_dbm": measure.oip3_dbm(powers),
     }
+
+
+def targets(environment):
+    """The tone targets of this run: every one of TARGETS_DBM unless the run was cut."""
+    text = environment.get(CUT_VARIABLE, "").strip()
+    if not text:
+        return TARGETS_DBM
+    chosen = tuple(float(word) for word in text.replace(",", " ").split())
+    unknown = [value for value in chosen if value not in TARGETS_DBM]
+    if not chosen or unknown or len(set(chosen)) != len(chosen):
+        raise ValueError(f"{CUT_VARIABLE}={text!r} must name distinct points of {list(TARGETS_DBM)}")
+    return tuple(target for target in TARGETS_DBM if target in chosen)
+
+
+def workers(environment):
+    text = environment.get(WORKERS_VARIABLE, "").strip()
+    count = int(text) if text else WORKERS
+    if count < 1:
+        raise ValueError(f"{WORKERS_VARIABLE}={text!r} is not a worker count")
+    return count
 
 
 def drive(small, target_dbm):
@@ -62,33 +93,75 @@ def two_tone_point(folder, environment, target_dbm, emf):
     return point
 
 
-def measure_points(folder, environment, small, workers=WORKERS):
+def measure_points(folder, environment, small, chosen, count):
     """Every target at once on the worker pool, in target order. No point is dropped."""
     points = {}
-    with ProcessPoolExecutor(max_workers=workers) as pool:
+    with ProcessPoolExecutor(max_workers=count) as pool:
         futures = {target: pool.submit(two_tone_point, folder / f"point_{label(target)}", environment,
                                        target, drive(small, target))
-                   for target in TARGETS_DBM}
+                   for target in chosen}
         for target, future in futures.items():
             try:
                 points[target] = future.result()
             except Exception as error:
                 # A worker that dies takes its point's reason with it, so the point is kept as failed here.
                 points[target] = {"target_dbm": target, "failed": f"{type(error).__name__}: {error}"}
-    return [points[target] for target in TARGETS_DBM]
+    return [points[target] for target in chosen]
 
 
-def model_points(folder, environment, points):
-    """The model's IM3 and intercept at each measured tone power, from the model bench's own runs."""
-    folder.mkdir(parents=True, exist_ok=True)
-    chain = model_bench.build(gmsweep.Deck(folder, environment)).knee
+# model beside the transistors
+
+def model_point(built, tone_dbm):
+    """Both chains' intercepts at one output tone power, and the IM3 that the lower one bounds."""
+    found = model_bench.intercepts_at(built, tone_dbm)
+    lower = "knee" if found["knee"] <= found["fourier"] else "fourier"
+    return found | {"chain": lower, "im3_dbm": 3 * tone_dbm - 2 * found["lower"]}
+
+
+def model_least(built):
+    """The least intercept of the lower chain over MODEL_SPAN_DBM, and the tone power where it falls."""
+    lower = [model_bench.intercepts_at(built, tone)["lower"] for tone in MODEL_SPAN_DBM]
+    index = int(np.argmin(lower))
+    return {"least_dbm": float(lower[index]), "least_at_dbm": float(MODEL_SPAN_DBM[index]),
+            "span_dbm": [float(MODEL_SPAN_DBM[0]), float(MODEL_SPAN_DBM[-1]),
+                         float(MODEL_SPAN_DBM[1] - MODEL_SPAN_DBM[0])]}
+
+
+class ModelRun(threading.Thread):
+    """The model bench's own runs at this corner, beside the two-tone points.
+
+    Its ngspice runs go one at a time, so the corner holds one process more
+    than the pool has workers.
+    """
+
+    def __init__(self, folder, environment):
+        super().__init__(daemon=True)
+        self.folder, self.environment = folder, environment
+        self.built, self.result = None, {}
+
+    def run(self):
+        start = time.monotonic()
+        try:
+            self.folder.mkdir(parents=True, exist_ok=True)
+            self.built = model_bench.build(gmsweep.Deck(self.folder, self.environment))
+            self.result = model_least(self.built)
+        except Exception as error:
+            # Any stop of the model, a bias outside its band or a search that can't converge, goes into the record.
+            self.built, self.result = None, {"failed": f"{type(error).__name__}: {error}"}
+        self.result["seconds"] = time.monotonic() - start
+
+
+def model_points(built, points):
+    """The model at each measured tone power, None for a point that failed and a reason where the model did."""
     found = []
     for point in points:
         if "failed" in point:
             found.append(None)
             continue
-        powers = chain.two_tone(chain.tone_drive(figures(point["powers"])["tone_dbm"]))
-        found.append({"im3_dbm": max(powers["im3_low"], powers["im3_high"]), "oip3_dbm": measure.oip3_dbm(powers)})
+        try:
+            found.append(model_point(built, figures(point["powers"])["tone_dbm"]))
+        except RUN_ERRORS as error:
+            found.append({"failed": f"{type(error).__name__}: {error}"})
     return found
 
 
@@ -97,7 +170,8 @@ def printed(record):
     lines = []
     if "gain_db" in record["small"]:
         lines.append(f"gain_small_db = {record['small']['gain_db']:.4f}")
-    for point in record["points"]:
+    model = record["model"]
+    for index, point in enumerate(record["points"]):
         name = label(point["target_dbm"])
         if "failed" in point:
             lines.append(f"point {name} failed: {point['failed']}")
@@ -109,14 +183,31 @@ def printed(record):
         for key, peak in point["peaks"].items():
             lines.append(f"{key}_peak_{name}_v = {peak['volts']:.4f}")
         lines.append(f"over_rating_{name} = {0 if stress.within_ratings(point) else 1}")
+        beside = model.get("points", [None] * len(record["points"]))[index]
+        if beside and "failed" not in beside:
+            lines.append(f"model_oip3_{name}_dbm = {beside['lower']:.4f}")
+            lines.append(f"excess_{name}_db = {beside['lower'] - result['oip3_dbm']:.4f}")
+        elif beside:
+            lines.append(f"model at point {name} failed: {beside['failed']}")
+    if "failed" in model:
+        lines.append(f"model failed: {model['failed']}")
+    else:
+        lines.append(f"model_oip3_least_dbm = {model['least_dbm']:.4f}")
     lines.append(f"points_failed = {sum('failed' in point for point in record['points'])}")
     return lines
+
+
+def failed(record):
+    model = record["model"]
+    return (any("failed" in point for point in record["points"]) or "failed" in model
+            or any(value and "failed" in value for value in model.get("points", [])))
 
 
 def main():
     environment = dict(os.environ)
     folder = Path(environment.get("SIGNOFF_DIR", "."))
     start = time.monotonic()
+    chosen, count = targets(environment), workers(environment)
     record = {
         "corner": environment.get("SIGNOFF_CORNER", ""),
         "temp": float(environment["SIGNOFF_TEMP"]),
@@ -126,30 +217,34 @@ def main():
         "tones_hz": [stress.LOW, stress.HIGH],
         "settle_s": stress.SETTLE,
         "window_s": stress.BEAT,
-        "targets_dbm": list(TARGETS_DBM),
-        "workers": WORKERS,
+        "targets_dbm": list(chosen),
+        "full_targets_dbm": list(TARGETS_DBM),
+        "cut": environment.get(CUT_VARIABLE, "").strip() if chosen != TARGETS_DBM else "",
+        "workers": count,
     }
 
+    modelling = ModelRun(folder / "model", environment)
+    modelling.start()
     try:
         record["small"] = small_drive(folder / "small", environment)
     except RUN_ERRORS as error:
         record["small"] = {"failed": f"{type(error).__name__}: {error}"}
     if "failed" in record["small"]:
         reason = f"no small-drive gain to set the drive from ({record['small']['failed']})"
-        record["points"] = [{"target_dbm": target, "failed": reason} for target in TARGETS_DBM]
+        record["points"] = [{"target_dbm": target, "failed": reason} for target in chosen]
     else:
-        record["points"] = measure_points(folder, environment, record["small"])
-    try:
-        record["model"] = model_points(folder / "model", environment, record["points"])
-    except RUN_ERRORS as error:
-        record["model"] = {"failed": f"{type(error).__name__}: {error}"}
+        record["points"] = measure_points(folder, environment, record["small"], chosen, count)
+
+    modelling.join()
+    record["model"] = modelling.result
+    if modelling.built is not None:
+        record["model"]["points"] = model_points(modelling.built, record["points"])
     record["seconds"] = time.monotonic() - start
 
     (folder / "twotone.json").write_text(json.dumps(record, indent=1))
     for line in printed(record):
         print(line)
-    failed = any("failed" in point for point in record["points"]) or "failed" in record["model"]
-    return 1 if failed else 0
+    return 1 if failed(record) else 0
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@ import re
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 from matplotlib import image
 
@@ -134,6 +135,45 @@ def test_twotone_corners_stay_apart(tmp_path):
     assert columns["corner"] == ["tt", "tt", "ss", "ss"]
     plots.plot_im3(run, columns, tmp_path / "im3.png")
     assert (tmp_path / "im3.png").is_file()
+
+
+def test_twotone_reader_leaves_out_failed_rows(tmp_path):
+    path = tmp_path / "twotone.csv"
+    path.write_text("# synthetic two-tone record, written by hand\n"
+                    "corner,target_dbm,tone_dbm,im3_dbm,model_im3_dbm,failed\n"
+                    "tt,-20,-20.05,-102.1,-101.5,\n"
+                    "tt,0,,,,BiasError: vdd2 draws 5.000 mA\n"
+                    "ss,-20,-20.10,-100.0,,\n"
+                    "ff,,,,,signoff left no run folder of it\n")
+    run, columns = plots.read_twotone(path)
+    assert list(columns["tone_dbm"]) == [-20.05, -20.10]
+    assert columns["model_im3_dbm"][0] == -101.5 and np.isnan(columns["model_im3_dbm"][1])
+    assert columns["corner"] == ["tt", "ss"]
+    assert columns["left_out"] == ["tt 0: BiasError: vdd2 draws 5.000 mA", "ff: signoff left no run folder of it"]
+    plots.plot_im3(run, columns, tmp_path / "im3.png")
+    assert (tmp_path / "im3.png").is_file()
+    sentence = datasheet.twotone_sentence(columns, run)
+    assert "at tt, ss, each corner in its own colour" in sentence
+    assert "2 failed rows of the record are not drawn" in sentence
+    assert "The model has no figure at 1 of the points drawn" in sentence
+
+
+def test_twotone_reader_needs_a_point_that_ran(tmp_path):
+    path = tmp_path / "twotone.csv"
+    path.write_text("# synthetic two-tone record, written by hand\n"
+                    "corner,target_dbm,tone_dbm,im3_dbm,model_im3_dbm,failed\n"
+                    "tt,0,,,,BiasError: vdd2 draws 5.000 mA\n")
+    with pytest.raises(plots.PlotError, match="no point that ran"):
+        plots.read_twotone(path)
+
+
+def test_twotone_reader_refuses_a_blank_transistor_figure(tmp_path):
+    path = tmp_path / "twotone.csv"
+    path.write_text("# synthetic two-tone record, written by hand\n"
+                    "corner,target_dbm,tone_dbm,im3_dbm,model_im3_dbm,failed\n"
+                    "tt,0,-0.1,,-40.0,\n")
+    with pytest.raises(plots.PlotError, match="im3_dbm"):
+        plots.read_twotone(path)
 
 
 @pytest.mark.parametrize("reader, column", [

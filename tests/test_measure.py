@@ -122,3 +122,19 @@ def test_no_tone_fails():
         measure.dbm(0.0)
     with pytest.raises(measure.MeasureError):
         measure.gain_db(0.1, 0.0)
+
+
+def test_two_tone_reads_the_last_beat_on_an_uneven_step():
+    generator = np.random.default_rng(11)
+    time = np.cumsum(generator.uniform(0.5e-12, 2.5e-12, 24000))
+    wave = (0.1 * np.cos(2 * np.pi * F1 * time) + 0.09 * np.cos(2 * np.pi * F2 * time + 0.5)
+            + 0.001 * np.cos(2 * np.pi * (2 * F1 - F2) * time + 1.0) + 0.002 * np.cos(2 * np.pi * (2 * F2 - F1) * time))
+    # direct correlation over the last 25 ns, 64 points a period of twice the higher tone
+    count = 64 * 123
+    grid = time[-1] - 25e-9 + 25e-9 * np.arange(count) / count
+    samples = np.interp(grid, time, wave)
+    powers = measure.two_tone(time, wave, F1, F2)
+    for key, freq in (("low", F1), ("high", F2), ("im3_low", 2 * F1 - F2), ("im3_high", 2 * F2 - F1)):
+        expected = measure.dbm(abs(2.0 * np.mean(samples * np.exp(-2j * np.pi * freq * grid))))
+        assert powers[key] == pytest.approx(expected, abs=1e-9)
+    assert measure.im3_dbc(powers) == pytest.approx(20 * math.log10(0.002 / 0.09), abs=0.05)
