@@ -278,6 +278,58 @@ are built.
        are those of code 7, and exits 0 when only such rows read missed.
      - tests/test_makefile.py; tests/test_configuration.py (molpad.sim_status);
        make sim on a fresh clone
+   * - 26
+     - The damping 1 + (A/V_1)^β halved the bias-point gm3 term at A = V_1
+       before any knee acted, and the gated intercept sat above the exact
+       Fourier result of its own sweeps (22.09 against 19.29 dBm at ss_hot).
+     - serious
+     - The damping has a corner of its own, fitted with β so that the knee
+       stage gives the two-tone IM3 of the swept curve's Fourier fundamental
+       from -20 to +1 dBm a tone. The bench prints both chains at every tone
+       power and takes the lower at each (doc/attempts/model_excess-1.md).
+       When the fit ends on β's bound it is kept, and the lower chain
+       decides.
+     - tests/test_model.py (the damping at its corner, at twice and half of
+       it, and the fit against a closed-form fundamental); the model bench's
+       gap_db at every corner; the model_excess row. The test that a fit on
+       β's bound is refused is a listed miss.
+   * - 27
+     - At ss_hot above -6 dBm a tone the transistors' IM3 rose about 4.8 dB
+       per dB and the model's did not, because the DC sweep held the drains.
+     - serious
+     - Both DC sweeps put the drain on its load line, and the gain stage got
+       a block term with its phase, from two single tones of the whole
+       circuit at the corner, as the core had (doc/dynamic-term.md).
+     - make twotone at every corner (results/twotone.md); the model_excess
+       row
+   * - 28
+     - agree_db could not see the model's distortion: a model with none read
+       0.018 dB at ss.
+     - serious
+     - The twotone_check bench runs two short two-tone transients at each
+       corner (-20 and 0 dBm a tone) and prints excess_db, held at 0.5 dB as
+       the project's own row model_excess. The README says what agree_db can
+       and cannot see.
+     - the model_excess row at every corner of the sign-off run
+   * - 29
+     - 13 of 20 code mutants of the model passed its tests.
+     - moderate
+     - Closed-value tests: the damping at its corner, a chain with unequal
+       couplings and an AC gain against band-passed memoryless curves, the
+       bench chain on a synthetic corner with a cubic sweep, the block terms
+       and agree_db on synthetic runs, and the magnitude bound of two
+       cancelling stages. Each listed mutant was applied to a copy of the
+       tree and each made pytest fail. One mutant (the bench chain without
+       its gain argument) changes nothing, because the bench's couplings
+       already multiply to the AC gain.
+     - tests/test_model.py, tests/test_model_bench.py
+   * - 30
+     - iaux is the difference of two mirrored currents, so mismatch moves it
+       several times its own sigma, and no mismatch run covered it.
+     - moderate
+     - 30 fixed-seed mismatch samples of the model bench and of compress at
+       ss and ss_hot, outside CI.
+     - make mc (results/mc.md)
    * - 31
      - hv tank cascodes with their gates on vdd need about 1 V of gate to
        source, so the finger drains would fall to about 0.08 V at ss and the
@@ -291,6 +343,32 @@ are built.
      - sparams and compress at ss and ss_hot in the sign-off run; make stress
        at every corner and crossing (the latches and rail devices as classes
        of their own)
+   * - 33
+     - At ss_hot the knee chain and the exact Fourier chain parted by 2.8 dB,
+       so a bench that stopped on a 1 dB gap would leave the OIP3 row with
+       no figure.
+     - serious
+     - The bench keeps the lower chain at each tone power and prints the
+       widest gap (gap_db) without stopping on it.
+     - the model bench at every corner of the sign-off run
+   * - 34
+     - IM3 at -20 dBm a tone lies 80 to 90 dB under the tones, so a numerical
+       floor near -90 dBc would fail a correct model.
+     - serious
+     - twotone_check reads the floor with the same transform at frequencies
+       on the window's bins that no product up to order 100 reaches, at
+       least 200 MHz from DC and the second-order products, prints it beside
+       each point, and fails a point whose IM3 is not 20 dB above it.
+     - tests/test_twotone_check.py; floor_m20_dbc and floor_0_dbc at every
+       corner of the sign-off run
+   * - 35
+     - The band, the two-tone check and a gain-stage configuration would take
+       CI to 45 to 60 minutes.
+     - serious
+     - twotone_check is a bench of its own, so the model's planted fault does
+       not rerun it, and it stays in the 2.44 GHz band. .ci/run prints the
+       time of each configuration.
+     - .ci/run time of each configuration
    * - 36
      - The band switches, when off at ff and 2.75 V, follow the drains and
        reach their ratings at 3.7 to 5.2 dBm, or swing below ground.

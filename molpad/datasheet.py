@@ -395,6 +395,26 @@ def bench_figure(spec, bench, corner, code, names):
     return [figures[name] for name in names]
 
 
+MODEL_COLUMNS = ("oip3_dbm", "Knee chain (dBm)", "Fourier chain (dBm)", "Widest gap (dB)", "Whole chain (dBm)",
+                 "Transistors at -20 / 0 dBm a tone (dBm)", "excess_db")
+
+
+def model_rows(spec, corner_names):
+    """The model's chains and its excess over the transistors at each corner, from one signoff run."""
+    rows = []
+    for corner in corner_names:
+        try:
+            chains = bench_figure(spec, "model", corner, 7, ("oip3_dbm", "oip3_knee_dbm", "oip3_fourier_dbm",
+                                                              "gap_db", "oip3_whole_chain_dbm"))
+            check = bench_figure(spec, "twotone_check", corner, 7, ("oip3_m20_dbm", "oip3_0_dbm", "excess_db"))
+        except Missing as reason:
+            rows.append((corner, *(["missing"] * (len(MODEL_COLUMNS) - 1)), f"missing ({reason})"))
+            continue
+        rows.append((corner, *(f"{value:.2f}" for value in chains), f"{check[0]:.2f} / {check[1]:.2f}",
+                     f"{check[2]:+.2f}"))
+    return rows
+
+
 def impedance(real, imaginary):
     sign = "-" if imaginary < 0 else "+"
     return f"{real:.1f} {sign} j{abs(imaginary):.1f}"
@@ -593,6 +613,8 @@ def write(args):
     except json.JSONDecodeError as error:
         raise DatasheetError(f"{report_path}: {error}") from None
     signoff_commit = run_commit(report)
+    signoff_run = (f"`{SIGNOFF_COMMAND}` (signoff {report.get('version', '')}, verdict {report.get('verdict', '')}) "
+                   f"on the sources of commit {signoff_commit}")
     core = core_figure(args.core_report)
     rows = read_rows()
     corners = read_corners()
@@ -709,6 +731,18 @@ def write(args):
         text.extend(reasons)
         add("")
 
+    add("## Linearity model")
+    add("")
+    add(f"OIP3 is signed on the describing-function model, whose stages' third-order products are added in "
+        f"magnitude, so it credits no cancellation between the gain stage and the core. The knee chain and the "
+        f"exact Fourier chain are bounded alike and the lower is the figure. The whole chain, which credits the "
+        f"cancellation, is given for reference. The excess is the model over the transistors' two-tone intercept "
+        f"at -20 and 0 dBm a tone (bench twotone_check, the project's own row at most 0.5 dB). All from the same "
+        f"run ({signoff_run}).")
+    add("")
+    add(markdown_table(("Corner", *MODEL_COLUMNS), model_rows(values_path.parent, corner_names)))
+    add("")
+
     add("## Gain steps")
     add("")
     sentence, commands = run_sentence(mc_text, mc_path)
@@ -817,8 +851,6 @@ def write(args):
             "signoff/pending lists.")
         add("")
 
-    signoff_run = (f"`{SIGNOFF_COMMAND}` (signoff {report.get('version', '')}, verdict {report.get('verdict', '')}) "
-                   f"on the sources of commit {signoff_commit}")
     text.extend(integration_section(values_path.parent, corner_names, signoff_run, stress_text, stress_path, core))
 
     add("## Integration")

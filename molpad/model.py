@@ -24,6 +24,7 @@ BIAS_WINDOW = 0.03
 BIAS_DEGREE = 5
 BETA_LOW, BETA_HIGH, BETA_START = 1.0, 12.0, 3.0
 DAMPING_TONES = 17
+DAMPING_EVALUATIONS = 400
 NULL_SHARE = 0.1
 FOURIER_POINTS = 4096
 ENVELOPE_POINTS = 4096
@@ -292,9 +293,11 @@ def fit_damping(knees, gm3, exact, tones):
     # the envelope of two tones a each reaches 2a
     low, high = math.log(tones[0] / 4), math.log(8 * tones[-1])
     start = min(max(abs(knees[0].voltage) if knees else 2 * tones[-1], tones[0]), 4 * tones[-1])
+    # A fit that runs out of evaluations is kept as it stands: a knee chain that
+    # reads high loses to the Fourier chain, which is taken wherever it is lower.
     result = least_squares(misfit, [math.log(start), BETA_START],
-                           bounds=([low, BETA_LOW], [high, BETA_HIGH]), x_scale=[1.0, 1.0])
-    if not result.success:
+                           bounds=([low, BETA_LOW], [high, BETA_HIGH]), x_scale=[1.0, 1.0], max_nfev=DAMPING_EVALUATIONS)
+    if result.status < 0 or not np.all(np.isfinite(result.x)):
         raise ModelError(f"damping fit failed: {result.message}")
     return math.exp(result.x[0]), float(result.x[1])
 

@@ -460,3 +460,10 @@ def test_bound_adds_the_stages_products_in_magnitude():
 
     alone = chain.alone(1)
     assert alone.first.gm3 == 0 and alone.second is chain.second and alone.small_gain == chain.small_gain
+
+
+def test_damping_fit_out_of_evaluations_keeps_its_last_point(monkeypatch):
+    exact = closed_fundamental(FIT_KNEES, 0.4, 0.09, 3.5)
+    monkeypatch.setattr(model, "DAMPING_EVALUATIONS", 2)
+    corner, beta = model.fit_damping(FIT_KNEES, 0.4, exact, FIT_TONES)
+    assert math.isfinite(corner) and model.BETA_LOW <= beta <= model.BETA_HIGH

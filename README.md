@@ -48,13 +48,13 @@ other block schematic with its estimated wire loads, and the model means the
 describing-function model fed by that netlist's own sweeps and AC run. The Run
 column names the run of each figure:
 
-- A: `signoff run signoff/molpad.toml` on commit 9ce479c, SIGNOFF PASS (spec/values.csv and the bench logs in build/signoff/molpad)
-- B: `signoff run signoff/output_stage.toml` on commit 9ce479c, SIGNOFF PASS
-- C: `make mc` on commit baf8f1d (results/mc.md)
-- D: `make twotone CORNER=ss` on commit 9e6804c, with a document left uncommitted (results/twotone.md)
+- A: `signoff run signoff/molpad.toml` in `.ci/run` on a fresh clone of commit d74c38e, SIGNOFF PASS (spec/values.csv and the bench logs in build/signoff/molpad)
+- B: `signoff run signoff/output_stage.toml` in the same run, SIGNOFF PASS
+- C: `make mc` on commit RUN_C_COMMIT (results/mc.md)
+- D: `make twotone` on commit d74c38e (results/twotone.md)
 
-Commit 9ce479c holds the netlists of 624ab0e, the redrawn core with the gain
-stage on hv tank cascodes.
+Commit d74c38e holds the netlists of 624ab0e, the redrawn core with the gain
+stage on hv tank cascodes, and the model on the safe side.
 
 The corners are the specification's tt (1.2 V, 2.5 V, 27 C), ss (1.08 V,
 2.25 V, -40 C), ss_hot (1.08 V, 2.25 V, 85 C) and ff (1.32 V, 2.75 V, -40 C),
@@ -67,8 +67,9 @@ the transistor figures of the extracted core beside the schematic.
 | Gain at code 7 | at least 12 dB | 19.30 dB | 15.55 dB (ss_hot) | sparams | extracted core | A |
 | Compression at 3 dBm, DS on | at most 0.6 dB | 0.004 dB | 0.162 dB (ss_hot) | compress | extracted core | A |
 | DS benefit | at least 0.3 dB at tt | 0.437 dB | | compress | extracted core | A |
-| OIP3, least single-point intercept from -20 to 0 dBm a tone | at least 15 dBm (stretch 18 dBm) | 19.23 dBm | 19.23 dBm (tt) | model | model | A |
-| Model against transistors, gain at 3 dBm | at most 0.25 dB | 0.047 dB | 0.158 dB (ss_hot) | model | model and extracted core | A |
+| OIP3, least single-point intercept from -20 to 0 dBm a tone | at least 15 dBm (stretch 18 dBm) | 18.15 dBm | 15.21 dBm (ss_hot) | model | model | A |
+| Model against transistors, gain at 3 dBm | at most 0.25 dB | 0.019 dB | 0.059 dB (ss) | model | model and extracted core | A |
+| Model over the transistors' two-tone intercept at -20 and 0 dBm a tone (the project's own row) | at most 0.5 dB | -2.93 dB | -0.67 dB (ff_hot_high) | twotone_check | model and extracted core | A |
 | Every gain step | 1.6 to 2.4 dB | 1.91 to 2.05 dB | 1.83 dB (ss_hot) | steps | extracted core | A |
 | Largest step sigma, 30 samples | at most 0.1 dB | 0.015 dB (step 1) | | steps | extracted core | A |
 | Balance sigma at code 7, 30 samples | | 0.024 dB, 0.123 degrees | | steps | extracted core | C |
@@ -78,7 +79,7 @@ the transistor figures of the extracted core beside the schematic.
 | Bias settling after the supplies | at most 10 us | 0.60 us | 0.86 us (ss_hot) | powerup | extracted core | A |
 | S22 at code 7 (stretch) | at most -10 dB | -4.13 dB | -3.09 dB (ff_hot_high) | sparams | extracted core | A |
 | Core mode conversion at 2.44 GHz | at most 0.3% | 0.021% | 0.023% (ss_hot) | mode_conversion | extracted core | B |
-| Two-tone intercept at -12 dBm a tone | | | 21.31 dBm (ss) | twotone | extracted core | D |
+| Transistors' least two-tone intercept, -20 to 0 dBm a tone | | TWOTONE_TT | TWOTONE_WORST | twotone | extracted core | D |
 
 Compression is the magnitude of the gain change from each mode's own
 small-drive gain to 3 dBm delivered, so the figures at tt, ss and ff are in
@@ -93,35 +94,47 @@ kept. signoff/pending lists what is not met, with its reason.
 OIP3 is judged on the describing-function model (molpad/model.py). The model
 bench sweeps one side of the gain stage (every segment that the code turns on,
 each with its cascode, through the stage's bias pin) and one side of the drawn
-core at the bias that the whole circuit sets at each corner, fits the knees of
-each gm1 curve, and cascades both stages with the couplings of an AC run, so
-the describing functions add only the compression. A term measured on the core
-with its coupling and balun at 2.44 GHz carries what the DC sweep cannot see
-(doc/dynamic-term.md). The same bench runs its own 3 dBm drive search on the
-transistors, which gives the agreement figure, and prints the exact Fourier
-result of the swept curves beside the Eq. (8) result.
+core at the bias that the whole circuit sets at each corner, each with its
+drain on the load line that the AC run gives. It fits the knees of each gm1
+curve and a damping of the bias-point gm3 with a corner of its own, and
+cascades both stages with the couplings of an AC run, so the describing
+functions add only the compression. Block runs at 2.44 GHz give each stage a
+gain and phase term that the DC sweep cannot see (doc/dynamic-term.md).
 
-| Corner | oip3_dbm | Fourier result (dBm) | gain3_model_db | gain3_tran_db | agree_db |
-|---|---|---|---|---|---|
-| tt | 19.23 | 20.05 | 19.346 | 19.299 | 0.047 |
-| ss | 20.10 | 18.86 | 18.412 | 18.322 | 0.090 |
-| ss_hot | 22.86 | 19.38 | 15.535 | 15.377 | 0.158 |
-| ff | 19.33 | 20.16 | 21.688 | 21.673 | 0.015 |
-| ff_hot_high | 21.99 | 22.05 | 18.464 | 18.452 | 0.012 |
+Two chains are built from the same sweeps: the knee terms with the damped
+gm3, and the exact Fourier result of the swept curves. In each, the two
+stages' third-order products are taken apart and added in magnitude, so the
+model credits no cancellation between the gain stage and the core. At every
+tone power the lower of the two chains is the model's intercept, and
+oip3_dbm is its least from -20 to 0 dBm a tone. The whole chain, which
+credits the cancellation, read up to 8 dB above the transistors at ss
+(doc/attempts/model_excess-2.md), and is printed for reference only.
 
-All from run A. iaux halves at slow and cold (doc/attempts/oip3_stretch-1.md),
-which took the cold corner from 16.8 dBm to 19.8 dBm. At ss_hot the knee
-chain (oip3_dbm) reads 3.5 dB above the exact Fourier result of the same
-sweeps, so the gated figure there is not on the safe side of the model's own
-sweeps.
+| Corner | oip3_dbm | Knee chain (dBm) | Fourier chain (dBm) | Widest gap (dB) | Whole chain (dBm) | Transistors at -20 / 0 dBm a tone (dBm) | excess_db | agree_db |
+|---|---|---|---|---|---|---|---|---|
+| tt | 18.15 | 18.15 | 18.16 | 0.07 | 20.58 | 21.09 / 23.95 | -2.93 | 0.019 |
+| ss | 16.80 | 16.80 | 17.37 | 0.81 | 18.86 | 20.24 / 25.02 | -3.42 | 0.059 |
+| ss_hot | 15.21 | 15.21 | 15.59 | 0.53 | 18.64 | 22.69 / 18.07 | -1.33 | 0.035 |
+| ff | 19.18 | 19.23 | 19.18 | 0.52 | 20.28 | 20.24 / 26.14 | -1.07 | 0.003 |
+| ff_hot_high | 19.27 | 19.27 | 19.46 | 0.69 | 20.44 | 26.37 / 20.16 | -0.67 | 0.008 |
 
-Against the two-tone transients at ss (run D), the model's intercept is the
-lower of the two from -12 to -2 dBm a tone, by 1.2 dB at -12 dBm and 4.9 dB
-at -6 dBm, where the transistors' IM3 flattens. At 0 dBm a tone the
-transistors' IM3 has risen faster than the model's, and the model reads
-0.63 dB above them (25.64 against 25.01 dBm). There is no two-tone record
-on this circuit at the other corners, so the model is not shown to be on the
-safe side anywhere but at ss below 0 dBm a tone.
+All from run A. The twotone_check bench runs two short two-tone transients of
+the whole circuit at each corner (2.42 and 2.46 GHz, code 7, DS on, -20 and
+0 dBm a tone) and excess_db is the larger of the model's two excesses over
+the transistors' single-point intercept. Its numerical floor, read with the
+same transform on bins that no product up to order 100 reaches, lies 53 to
+68 dB under IM3 at every point. The model reads under the transistors at
+every corner and both powers. The price is margin: the OIP3 row is met by
+0.21 dB at ss_hot, and the stretch row of 18 dBm is missed at ss and ss_hot.
+
+agree_db compares the model's gain at 3 dBm out with the transistors'. The
+whole modelled change of gain at 3 dBm is 0.02 to 0.13 dB and the
+transistors' at most 0.16 dB (ss_hot), so agreement within 0.25 dB says
+little about the model's distortion, and a model with no distortion at all
+would pass it. The excess row is the test of the
+distortion.
+
+Against the two-tone record at every corner (run D) TWOTONE_SENTENCE
 
 ### Device voltages
 
@@ -159,11 +172,10 @@ with `make crossings` (results/crossings.md): ff at 85 C with low supplies,
 ff at 85 C with high supplies, ss devices with bcs passives and ff devices
 with wcs passives. No block stopped working and no binding row was missed
 there. Those runs predate the redrawn core and the hv tank cascodes, and only
-the stress sweep above has been run at the crossings since. On the circuit of
-624ab0e the model bench stops at ff_wcs, because the damping exponent of one
-stage's fit reaches its bound of 12, so the OIP3 stretch row has no figure
-there (signoff/pending). The fast-hot high-supply case is kept in CI as the
-fifth corner.
+the stress sweep above has been run at the crossings since, with the model
+bench once at ff_wcs on the model of d74c38e: 15.10 dBm, over the OIP3 row
+and under the stretch row (signoff/pending). The fast-hot high-supply case is
+kept in CI as the fifth corner.
 
 ## Sign-off
 
@@ -196,7 +208,11 @@ the pending list.
 `make mc` runs the 30 fixed-seed mismatch samples of the gain steps at tt,
 which also print the pseudo-differential balance at code 7 (balance_db and
 balance_deg, with their sigma), then the same bench with no mismatch on the
-schematic, and writes both to results/mc.md with the commit.
+schematic. It then runs 30 samples of the model bench and of compress at ss
+and ss_hot, where iaux is most sensitive, and writes all of it to
+results/mc.md with the commit: the spread of oip3_dbm, comp_db and
+ds_gain_db beside their nominal figures, and every failed run with its
+reason. It takes about an hour on eight cores.
 
 `make layout` draws the output core in Magic into build/layout/, `make lvs`
 checks its DRC and LVS, `make pex` extracts it and `make plots` redraws
@@ -217,12 +233,13 @@ runs the model bench of CI at one corner and prints the model's compression
 and IM3 against power. `make dynamic CORNER=tt` runs the transients behind
 doc/dynamic-term.md.
 
-`make twotone CORNER=ss` runs the 2.42/2.46 GHz two-tone transient of the whole
-circuit at seven tone powers from -12 to 0 dBm, beside the model's IM3, and
-writes results/twotone.md and results/twotone.csv with any failed point. It
-gates nothing and takes about 4 minutes on four cores. A run that stops before
-its first point leaves both records as they were, and make twotone ends with
-one line that gives the reason.
+`make twotone` runs the 2.42/2.46 GHz two-tone transient of the whole
+circuit at every corner of signoff/molpad.toml, at nine tone powers from
+-20 to 0 dBm, beside the model's bounded IM3 and intercept, and writes
+results/twotone.md and results/twotone.csv with any failed point or corner and
+its reason. It gates nothing and takes about 25 minutes on four cores.
+`make twotone CORNER=ss` runs one corner into build/twotone/ss/, so a single
+corner never replaces the record of all of them.
 
 `make datasheet` writes doc/datasheet.md and its plots from the last
 `signoff run signoff/molpad.toml` in build/signoff/molpad, the last
@@ -242,9 +259,10 @@ missing is printed as missing, with its reason.
 | compress | Small-drive gain and the 3 dBm drive search with DS on and off, compression, power, the source power and each supply's current at 3 dBm, and peak device voltages |
 | powerup | Both supply orders, a 10 ms ramp and a start from zero current, then a tone's gain |
 | mode_conversion | Common-mode over differential drain voltage of the drawn core alone at 2.44 GHz |
-| model | Operating point, AC couplings, DC gm sweeps and the dynamic-term block at the corner, the describing-function model, and its own 3 dBm drive search |
+| model | Operating point, AC couplings, DC gm sweeps on the load lines and the block runs of both stages at the corner, the describing-function model with both chains, and its own 3 dBm drive search |
+| twotone_check | The model built as above, two short two-tone transients at -20 and 0 dBm a tone with their numerical floor, and the model's excess over the transistors' intercept |
 | stress | Peak voltage of every device class from 3 dBm to 1 dB compression, and with two tones |
-| twotone | Two tones at seven powers, IM3 and the single-point intercept, device peaks, and the model's IM3 |
+| twotone | Two tones at nine powers, IM3 and the single-point intercept, device peaks, and the model's IM3 and intercepts |
 | gmsweep, dynamic | The model's sweeps alone, and the transients that each remove one mechanism of the core |
 | gain_curves, compression_curve | Gain against frequency at every code, and compression against output power in both modes |
 

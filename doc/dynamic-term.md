@@ -1,4 +1,4 @@
-# The output core's dynamic term
+# The dynamic terms of the model
 
 The DC-swept curve of the output core reads more expansion at 3 dBm than the
 core shows in the circuit. On the schematic at ss the swept curve expanded
@@ -62,11 +62,66 @@ the tank nodes, the core departs from its swept curve by -0.0122 dB at
 -1.49, -1.56 and -1.61 dB/V². These three points come from runs by hand of
 the block deck (benches/model_block.sp) at tt on the extracted core, which are
 not kept in the project. The model therefore multiplies the core's
-describing function by 10^(κA²/20), with κ in dB/V² taken at every corner from
-the block run of the model bench: the core with its gate coupling and balun,
-driven on the tank nodes at the 3 dBm amplitude and at an eighth of it. κ
-came out between -1.67 and -1.72 dB/V² at the five corners
-(`signoff sim signoff/molpad.toml model --corner tt,ss,ss_hot,ff,ff_hot_high`
-at commit 3481035). The gain stage and
-tank interaction (the last step above) is left out, and it is part of what
-agree_db measures.
+describing function by 10^(κA²/20)·exp(jφA²), with κ in dB/V² and φ in
+degrees/V² taken at every corner from the block run of the model bench: the
+core with its gate coupling and balun, driven on the tank nodes at the 3 dBm
+amplitude and at an eighth of it. A swept curve has no phase, so the block's
+whole phase change goes into φ.
+
+## Drains on the load line
+
+The DC sweeps held the drains at their idle level, so a finger or cascode that
+the swing pushes towards triode looked linear in them. Both sweeps now move
+the drain against the gate by the AC run's drain amplitude per volt of gate:
+the tank nodes for the gain stage and the p drain for the core
+(benches/model_sweep.sp). At ss_hot this moved the model's intercept at 0 dBm
+a tone from 22.86 to about 21 dBm, still 3 dB above the transistors
+(doc/attempts/model_excess-1.md).
+
+## The gain stage's term
+
+The gain stage on its hv cascodes compresses in the circuit more than even
+the load-line sweep says, and its phase turns with the drive. Single tones of
+the whole circuit at ss_hot on the extracted core, read at the gain-stage
+gates and the tank nodes, gave this (runs by hand of a copy of the compress
+deck with those nodes saved, not kept in the project):
+
+| Source EMF (V) | Output (dBm) | Gate, a side (mV) | Tank over gate (dB) | Tank over gate (degrees) | Load-line curve (dB) |
+|---|---|---|---|---|---|
+| 0.02 | -17.47 | 4.9 | 0 | 0 | 0 |
+| 0.16 | 0.52 | 39.4 | -0.099 | -0.52 | -0.049 |
+| 0.32 | 6.15 | 78.7 | -0.409 | -1.82 | -0.243 |
+| 0.45 | 8.35 | 110.4 | -0.840 | -3.11 | -0.653 |
+
+The part that the curve does not explain is close to a square law in the
+gate amplitude up to the peak of two 0 dBm tones (6 dBm single tone), about
+-27 to -32 dB/V² and -290 to -340 degrees/V². The finger drains swing from
+0.34 to 0.54 V at that peak, and the steered cascodes' gates, held by the
+weak latch devices, move by ±17 mV with the swing. We carry it like the
+core's term: the model bench runs the whole circuit at one tone, at the peak
+of two 0 dBm tones and at an eighth of it (benches/model_gain_block.sp),
+and the change of the tank-to-gate phasor beyond the load-line curve gives
+a κ and a φ for the gain stage. So the model takes both routes: the load line
+in the sweeps for the quasi-static part, and a block term for the rest.
+
+| Corner | Gain stage κ (dB/V²) | Gain stage φ (degrees/V²) | Core κ (dB/V²) | Core φ (degrees/V²) |
+|---|---|---|---|---|
+| tt | -16.0 | -275 | -1.74 | 14.2 |
+| ss | -29.2 | -257 | -1.98 | 10.5 |
+| ss_hot | -28.6 | -292 | -1.67 | 14.4 |
+| ff | -6.5 | -267 | -1.73 | 13.0 |
+| ff_hot_high | -5.1 | -218 | -1.50 | 15.6 |
+
+These come from the model bench of `signoff run signoff/molpad.toml` in `.ci/run` on a fresh clone of
+commit d74c38e.
+
+## What the model still can't do
+
+With both terms the model's whole chain met the transistors within 0.5 dB at
+ss_hot, but read 8 dB high at ss at 0 dBm a tone, where the gain stage's
+compressive product and the core's expansive one cancel in the model and
+much less in the transistors (doc/attempts/model_excess-2.md). The phase
+between the two products would have to be right to a few degrees for the
+null to land where the transistors put it. The model therefore adds the two
+stages' products in magnitude, which bounds the whole chain's product for any
+phase between them (doc/attempts/model_excess-3.md).
