@@ -158,21 +158,15 @@ def test_twotone_reader_leaves_out_failed_rows(tmp_path):
     assert "The model has no figure at 1 of the points drawn" in sentence
 
 
-def test_twotone_reader_needs_a_point_that_ran(tmp_path):
+@pytest.mark.parametrize("row, reason", [
+    ("tt,0,,,,BiasError: vdd2 draws 5.000 mA", "no point that ran"),
+    ("tt,0,-0.1,,-40.0,", "im3_dbm"),
+])
+def test_twotone_reader_refuses_a_record_it_cannot_draw(tmp_path, row, reason):
     path = tmp_path / "twotone.csv"
     path.write_text("# synthetic two-tone record, written by hand\n"
-                    "corner,target_dbm,tone_dbm,im3_dbm,model_im3_dbm,failed\n"
-                    "tt,0,,,,BiasError: vdd2 draws 5.000 mA\n")
-    with pytest.raises(plots.PlotError, match="no point that ran"):
-        plots.read_twotone(path)
-
-
-def test_twotone_reader_refuses_a_blank_transistor_figure(tmp_path):
-    path = tmp_path / "twotone.csv"
-    path.write_text("# synthetic two-tone record, written by hand\n"
-                    "corner,target_dbm,tone_dbm,im3_dbm,model_im3_dbm,failed\n"
-                    "tt,0,-0.1,,-40.0,\n")
-    with pytest.raises(plots.PlotError, match="im3_dbm"):
+                    "corner,target_dbm,tone_dbm,im3_dbm,model_im3_dbm,failed\n" + row + "\n")
+    with pytest.raises(plots.PlotError, match=reason):
         plots.read_twotone(path)
 
 
