@@ -115,11 +115,14 @@ def read_values(path):
     return values
 
 
-def read_rows(limits=LIMITS):
+def read_rows(limits=LIMITS, config=CONFIG):
+    """The specification's rows from the lock, then the project's own from its configuration."""
     rows = []
-    for spec in tomllib.loads(Path(limits).read_text())["spec"]:
-        rows.append(Row(spec["name"], spec.get("about", spec["name"]), spec.get("min"), spec.get("max"),
-                        spec.get("unit", ""), spec["figure"].split(".")[0], spec.get("stretch", False)))
+    for path, own in ((limits, False), (config, True)):
+        for spec in tomllib.loads(Path(path).read_text()).get("spec", []):
+            about = spec.get("about", spec["name"]) + (" (the project's own row)" if own else "")
+            rows.append(Row(spec["name"], about, spec.get("min"), spec.get("max"),
+                            spec.get("unit", ""), spec["figure"].split(".")[0], spec.get("stretch", False)))
     return rows
 
 
@@ -399,7 +402,7 @@ MODEL_COLUMNS = ("oip3_dbm", "Knee chain (dBm)", "Fourier chain (dBm)", "Widest 
                  "Transistors at -20 / 0 dBm a tone (dBm)", "excess_db")
 
 
-def model_rows(spec, corner_names):
+def model_table_rows(spec, corner_names):
     """The model's chains and its excess over the transistors at each corner, from one signoff run."""
     rows = []
     for corner in corner_names:
@@ -740,7 +743,7 @@ def write(args):
         f"at -20 and 0 dBm a tone (bench twotone_check, the project's own row at most 0.5 dB). All from the same "
         f"run ({signoff_run}).")
     add("")
-    add(markdown_table(("Corner", *MODEL_COLUMNS), model_rows(values_path.parent, corner_names)))
+    add(markdown_table(("Corner", *MODEL_COLUMNS), model_table_rows(values_path.parent, corner_names)))
     add("")
 
     add("## Gain steps")

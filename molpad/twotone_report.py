@@ -321,8 +321,9 @@ def render(found, commands, commit):
     out += [words, ""]
     words = ("Beside each point stands the describing-function model at the same measured tone power, built at "
              "the corner from its own runs as the model bench builds it. Its two chains (knee terms and the exact "
-             "Fourier result of the swept curves) give one single-point intercept each, and the model's figure is "
-             "the lower. The model's IM3 is that of the lower chain. The excess is the model's intercept less the "
+             "Fourier result of the swept curves) give one single-point intercept each, with the gain stage's and "
+             "the core's third-order products added in magnitude, and the model's figure is the lower. The model's "
+             "IM3 is the one that this intercept gives at the tone power. The excess is the model's intercept less the "
              "transistors' at the same point, so a positive excess means the model reads above the transistors.")
     out += [words, ""]
     out += [f"Written on commit {commit} by:", ""]

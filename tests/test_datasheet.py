@@ -389,6 +389,6 @@ def test_model_rows_read_both_benches_and_say_what_is_missing(tmp_path):
     model_log.write_text("oip3_dbm = 18.15\noip3_knee_dbm = 18.2\noip3_fourier_dbm = 18.15\ngap_db = 0.07\n"
                          "oip3_whole_chain_dbm = 20.58\n")
     check_log.write_text("oip3_m20_dbm = 21.09\noip3_0_dbm = 23.95\nexcess_db = -2.93\n")
-    rows = datasheet.model_rows(tmp_path, ["tt", "ss"])
+    rows = datasheet.model_table_rows(tmp_path, ["tt", "ss"])
     assert rows[0] == ("tt", "18.15", "18.20", "18.15", "0.07", "20.58", "21.09 / 23.95", "-2.93")
     assert rows[1][0] == "ss" and "no model run at ss code 7" in rows[1][-1]

@@ -48,8 +48,8 @@ other block schematic with its estimated wire loads, and the model means the
 describing-function model fed by that netlist's own sweeps and AC run. The Run
 column names the run of each figure:
 
-- A: `signoff run signoff/molpad.toml` in `.ci/run` on a fresh clone of commit d74c38e, SIGNOFF PASS (spec/values.csv and the bench logs in build/signoff/molpad)
-- B: `signoff run signoff/output_stage.toml` in the same run, SIGNOFF PASS
+- A: `signoff run signoff/molpad.toml` in `.ci/run` on a fresh clone of commit d74c38e: spec 19 of 19 passed (spec/values.csv and the bench logs in build/signoff/molpad). Its fault check failed, because under the planted bias fault the model's damping fit ran out of evaluations and stopped the bench, and commit bc2cbb5 keeps such a fit instead
+- B: `signoff run signoff/output_stage.toml`, SIGNOFF PASS on commit 9ce479c (the core has not changed since)
 - C: `make mc` on commit RUN_C_COMMIT (results/mc.md)
 - D: `make twotone` on commit d74c38e (results/twotone.md)
 
@@ -79,7 +79,7 @@ the transistor figures of the extracted core beside the schematic.
 | Bias settling after the supplies | at most 10 us | 0.60 us | 0.86 us (ss_hot) | powerup | extracted core | A |
 | S22 at code 7 (stretch) | at most -10 dB | -4.13 dB | -3.09 dB (ff_hot_high) | sparams | extracted core | A |
 | Core mode conversion at 2.44 GHz | at most 0.3% | 0.021% | 0.023% (ss_hot) | mode_conversion | extracted core | B |
-| Transistors' least two-tone intercept, -20 to 0 dBm a tone | | TWOTONE_TT | TWOTONE_WORST | twotone | extracted core | D |
+| Transistors' least two-tone intercept, -20 to 0 dBm a tone | | 21.09 dBm | 18.06 dBm (ss_hot, at 0 dBm a tone) | twotone | extracted core | D |
 
 Compression is the magnitude of the gain change from each mode's own
 small-drive gain to 3 dBm delivered, so the figures at tt, ss and ff are in
@@ -134,7 +134,16 @@ little about the model's distortion, and a model with no distortion at all
 would pass it. The excess row is the test of the
 distortion.
 
-Against the two-tone record at every corner (run D) TWOTONE_SENTENCE
+Against the two-tone record at every corner (run D), the model reads under the
+transistors at each of the nine tone powers from -20 to 0 dBm, by 0.67 dB at
+least (ff_hot_high at 0 dBm a tone) and by up to 8 dB where the transistors'
+IM3 dips. The dip comes where the gain stage's compressive product and the
+core's expansive one cancel: the transistors' intercept peaks at -6 dBm a
+tone at tt (28.18 dBm), at -6 to -4 dBm at ss (27.3 dBm), at -12 dBm at
+ss_hot (24.00 dBm) and at -16 dBm at ff_hot_high (26.63 dBm), and rises
+without a peak up to 0 dBm at ff. The least of the transistors' intercepts
+falls at -20 dBm a tone at tt, ss and ff, and at 0 dBm a tone at ss_hot
+(18.06 dBm) and ff_hot_high (20.16 dBm).
 
 ### Device voltages
 
@@ -237,7 +246,8 @@ doc/dynamic-term.md.
 circuit at every corner of signoff/molpad.toml, at nine tone powers from
 -20 to 0 dBm, beside the model's bounded IM3 and intercept, and writes
 results/twotone.md and results/twotone.csv with any failed point or corner and
-its reason. It gates nothing and takes about 25 minutes on four cores.
+its reason. It gates nothing. With one corner at a time (TWOTONE_JOBS=1, four
+processes) and other runs beside it, it took 33 minutes.
 `make twotone CORNER=ss` runs one corner into build/twotone/ss/, so a single
 corner never replaces the record of all of them.
 
