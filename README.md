@@ -50,7 +50,7 @@ column names the run of each figure:
 
 - A: `signoff run signoff/molpad.toml` in `.ci/run` on a fresh clone of commit d74c38e: spec 19 of 19 passed (spec/values.csv and the bench logs in build/signoff/molpad). Its fault check failed, because under the planted bias fault the model's damping fit ran out of evaluations and stopped the bench, and commit bc2cbb5 keeps such a fit instead
 - B: `signoff run signoff/output_stage.toml`, SIGNOFF PASS on commit 9ce479c (the core has not changed since)
-- C: `make mc` on commit RUN_C_COMMIT (results/mc.md)
+- C: `make mc JOBS=6` on commit bc2cbb5 (results/mc.md)
 - D: `make twotone` on commit d74c38e (results/twotone.md)
 
 Commit d74c38e holds the netlists of 624ab0e, the redrawn core with the gain
@@ -221,7 +221,10 @@ schematic. It then runs 30 samples of the model bench and of compress at ss
 and ss_hot, where iaux is most sensitive, and writes all of it to
 results/mc.md with the commit: the spread of oip3_dbm, comp_db and
 ds_gain_db beside their nominal figures, and every failed run with its
-reason. It takes about an hour on eight cores.
+reason. It took 91 minutes with JOBS=6 beside other runs. On commit bc2cbb5
+the model's OIP3 spread over 14.69 to 16.99 dBm at ss_hot (sigma 0.57 dB,
+nominal 15.21 dBm), so some samples fall under the 15 dBm row there, and
+one sample of 30 at ss drew vdd outside its budget and gave no figures.
 
 `make layout` draws the output core in Magic into build/layout/, `make lvs`
 checks its DRC and LVS, `make pex` extracts it and `make plots` redraws
