@@ -13,7 +13,7 @@ from molpad import measure, model, search
 from molpad.bench import ROOT, BiasError, check_budget, run_deck
 
 GAIN_REACH, GAIN_STEP = 0.2, 0.0005
-CORE_REACH, CORE_STEP = 0.45, 0.001
+CORE_REACH, CORE_STEP = 0.6, 0.001
 
 # The knee fit spans 1.6 times the gate amplitude at 3 dBm out, a little past
 # the 1.41 times that the two-tone envelope reaches at 0 dBm a tone. No knee

@@ -122,7 +122,7 @@ All from run A. The twotone_check bench runs two short two-tone transients of
 the whole circuit at each corner (2.42 and 2.46 GHz, code 7, DS on, -20 and
 0 dBm a tone) and excess_db is the larger of the model's two excesses over
 the transistors' single-point intercept. Its numerical floor, read with the
-same transform on bins that no product up to order 100 reaches, lies 53 to
+same transform on bins that no product up to order 100 reaches, lies 42 to
 68 dB under IM3 at every point. The model reads under the transistors at
 every corner and both powers. The price is margin: the OIP3 row is met by
 0.21 dB at ss_hot, and the stretch row of 18 dBm is missed at ss and ss_hot.
