@@ -160,6 +160,7 @@ def agreement(path, small, large):
 
 
 def label(power_dbm):
+    """Name of a tone power in printed figures and folders (m12 for -12 dBm)."""
     return f"m{-power_dbm:g}" if power_dbm < 0 else f"{power_dbm:g}"
 
 

@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from molpad.model_bench import label
 from molpad import compress, gmsweep, measure, model_bench, stress
 
 TARGETS_DBM = (-20, -16, -12, -10, -8, -6, -4, -2, 0)
@@ -23,11 +24,6 @@ MODEL_SPAN_DBM = np.arange(-20.0, 0.25, 0.5)
 # in twotone.json beside the full list, and the report says the run was cut.
 CUT_VARIABLE = "TWOTONE_TARGETS"
 WORKERS_VARIABLE = "TWOTONE_WORKERS"
-
-
-def label(target_dbm):
-    """Name of a point in printed figures and folders (m12 for -12 dBm)."""
-    return f"m{-target_dbm:g}" if target_dbm < 0 else f"{target_dbm:g}"
 
 
 def figures(powers):

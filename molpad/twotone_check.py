@@ -5,6 +5,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from molpad.model_bench import label
 from molpad import compress, gmsweep, measure, model, model_bench, stress
 from molpad.bench import BiasError
 
@@ -24,10 +25,6 @@ class TwoTone(compress.Transient):
                                            high=f"{stress.HIGH:.6g}", stop=f"{stress.TWO_TONE_STOP:.6g}")
         return (measure.two_tone(time, vout, stress.LOW, stress.HIGH),
                 measure.two_tone_floor(time, vout, stress.LOW, stress.HIGH))
-
-
-def label(target_dbm):
-    return f"m{-target_dbm:g}" if target_dbm < 0 else f"{target_dbm:g}"
 
 
 def drive(built, target_dbm):
