@@ -377,3 +377,10 @@ are built.
        nodes biased as the plan gives, and the stress sweep gets them as
        classes of their own in both bands.
      - make stress in both bands, once the band is built
+   * - 37
+     - The datasheet gave older crossing runs as this circuit's, and rows
+       held at code 7 named no code.
+     - moderate
+     - Crossing tables withdrawn; each row names its code, and a sentence
+       says how linearity moves below code 7.
+     - doc/datasheet.md, README results

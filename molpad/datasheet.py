@@ -30,8 +30,10 @@ SIGNOFF_COMMAND = "signoff run signoff/molpad.toml"
 CORE_COMMAND = "signoff run signoff/output_stage.toml"
 CORE_AREA = "output_stage.area_um2"
 STRESS_CONFIG = "benches/crossings.toml"
-LATER_CROSSINGS = "After the iaux temperature law"
-STRETCH_OIP3_DBM = 18.0
+STRETCH_AT_CROSSING = "oip3_stretch_ff_wcs"
+CODE_SENTENCE = ("Compression and OIP3 are held at code 7. Below it the gain stage takes a larger input for the same "
+                 "output, so the compression at 3 dBm out grows and the intercept falls as the code falls, and at "
+                 "code 0 at ss_hot both fail the limits that hold at code 7.")
 
 
 class DatasheetError(RuntimeError):
@@ -61,6 +63,12 @@ class Row:
     unit: str
     bench: str
     stretch: bool = False
+    codes: tuple = ()
+
+    @property
+    def code(self):
+        """The gain codes at which the row holds, as the limits give them."""
+        return ", ".join(str(code) for code in self.codes)
 
     @property
     def limit(self):
@@ -70,14 +78,6 @@ class Row:
         if self.low is not None:
             return f"at least {number(self.low)}{unit}"
         return f"at most {number(self.high)}{unit}"
-
-
-def cell_value(row, name, path):
-    """A table cell of a record as a number."""
-    try:
-        return float(row[name])
-    except (KeyError, ValueError):
-        raise DatasheetError(f"{path}: {row.get(name)!r} under {name!r} is not a number") from None
 
 
 def number(value):
@@ -121,8 +121,10 @@ def read_rows(limits=LIMITS, config=CONFIG):
     for path, own in ((limits, False), (config, True)):
         for spec in tomllib.loads(Path(path).read_text()).get("spec", []):
             about = spec.get("about", spec["name"]) + (" (the project's own row)" if own else "")
+            codes = spec.get("at", {}).get("code", ())
+            codes = tuple(codes) if isinstance(codes, list) else (codes,) if isinstance(codes, int) else ()
             rows.append(Row(spec["name"], about, spec.get("min"), spec.get("max"),
-                            spec.get("unit", ""), spec["figure"].split(".")[0], spec.get("stretch", False)))
+                            spec.get("unit", ""), spec["figure"].split(".")[0], spec.get("stretch", False), codes))
     return rows
 
 
@@ -398,7 +400,7 @@ def bench_figure(spec, bench, corner, code, names):
     return [figures[name] for name in names]
 
 
-MODEL_COLUMNS = ("oip3_dbm", "Knee chain (dBm)", "Fourier chain (dBm)", "Widest gap (dB)", "Whole chain (dBm)",
+MODEL_COLUMNS = ("oip3_dbm at code 7", "Knee chain (dBm)", "Fourier chain (dBm)", "Widest gap (dB)", "Whole chain (dBm)",
                  "Transistors at -20 / 0 dBm a tone (dBm)", "excess_db")
 
 
@@ -628,11 +630,11 @@ def write(args):
     status = read_status(report, pending)
     supplies = ranges(corners)
 
-    mc_path, stress_path, crossings_path = (RESULTS / name for name in ("mc.md", "stress.md", "crossings.md"))
-    for path in (mc_path, stress_path, crossings_path):
+    mc_path, stress_path = (RESULTS / name for name in ("mc.md", "stress.md"))
+    for path in (mc_path, stress_path):
         if not path.is_file():
             raise DatasheetError(f"{path} is missing")
-    mc_text, stress_text, crossings_text = (path.read_text() for path in (mc_path, stress_path, crossings_path))
+    mc_text, stress_text = (path.read_text() for path in (mc_path, stress_path))
     sigmas, samples = mismatch_sigmas(mc_text, mc_path)
     steps = steps_by_corner(values, corner_names)
 
@@ -721,11 +723,13 @@ def write(args):
         if row_status is None:
             raise DatasheetError(f"report.json gives no status for row {row.name}")
         word, reason = row_status
-        performance.append((row.about + (" (stretch)" if row.stretch else ""), row.limit, *cells,
+        performance.append((row.about + (" (stretch)" if row.stretch else ""), row.code, row.limit, *cells,
                             source(row, list(found.values()), extracted), word))
         if reason:
             reasons.append(f"- {row.name} ({word}): {reason}")
-    add(markdown_table(("Row", "Limit", *corner_names, "Source", "Status"), performance))
+    add(markdown_table(("Row", "Code", "Limit", *corner_names, "Source", "Status"), performance))
+    add("")
+    add(CODE_SENTENCE)
     add("")
     if reasons:
         add("The rows that are not met or not built stand in signoff/pending, and no release is cut while a "
@@ -736,11 +740,13 @@ def write(args):
 
     add("## Linearity model")
     add("")
-    add(f"OIP3 is signed on the describing-function model, whose stages' third-order products are added in "
+    add(f"OIP3 is signed at code 7 with DS on, on the describing-function model, whose stages' third-order "
+        f"products are added in "
         f"magnitude, so it credits no cancellation between the gain stage and the core. The knee chain and the "
         f"exact Fourier chain are bounded alike and the lower is the figure. The whole chain, which credits the "
         f"cancellation, is given for reference. The excess is the model over the transistors' two-tone intercept "
-        f"at -20 and 0 dBm a tone (bench twotone_check, the project's own row at most 0.5 dB). All from the same "
+        f"at -20 and 0 dBm a tone at code 7 (bench twotone_check, the project's own row at most 0.5 dB). All from "
+        f"the same "
         f"run ({signoff_run}).")
     add("")
     add(markdown_table(("Corner", *MODEL_COLUMNS), model_table_rows(values_path.parent, corner_names)))
@@ -820,39 +826,24 @@ def write(args):
         + (f", and not at {', '.join(outside)}." if outside else "."))
     add("")
 
-    record_section("Crossings", "The specification's ranges also allow the crossings below, run once outside CI "
-                   "with each block's shortest bench (results/crossings.md).", crossings_text, crossings_path)
-    header, defined = table_with(crossings_text, "Devices", crossings_path)
-    _, gains = table_with(crossings_text, "Gain, code 7 (dB)", crossings_path)
-    _, compressed = table_with(crossings_text, "comp_db", crossings_path)
-    crossing_rows = []
-    for row in defined:
-        name = row["Crossing"]
-        gain_row = next((item for item in gains if item["Crossing"] == name), None)
-        compress_row = next((item for item in compressed if item["Crossing"] == name), None)
-        if gain_row is None or compress_row is None:
-            raise DatasheetError(f"{crossings_path} has no gain or compression of {name}")
-        crossing_rows.append((name, row["Devices"], row["Temperature"], row["vdd, vdd2"], row["res, cap, hbt"],
-                              gain_row["Gain, code 7 (dB)"], compress_row["comp_db"], compress_row["Power (mW)"]))
-    add(markdown_table(("Crossing", "Devices", "Temperature", "vdd, vdd2", "Passives", "Gain, code 7 (dB)",
-                        "Compression at 3 dBm (dB)", "Power (mW)"), crossing_rows))
+    add("## Crossings")
     add("")
-
-    # the crossings run again after the iaux law, with the model
-    later = crossings_text.split(f"## {LATER_CROSSINGS}", 1)
-    if len(later) != 2:
-        raise DatasheetError(f"{crossings_path} has no section {LATER_CROSSINGS!r}")
-    sentence, _ = run_sentence(later[1], crossings_path)
-    header, model_rows = table_with(later[1], "oip3_dbm (model)", crossings_path)
-    add(f"{LATER_CROSSINGS}: {sentence}")
+    crossings = tomllib.loads((ROOT / STRESS_CONFIG).read_text()).get("corner", [])
+    if not crossings:
+        raise DatasheetError(f"{STRESS_CONFIG} defines no crossing")
+    named = "; ".join(f"{corner['name']} ({corner['process']} devices, {corner['temp']:g} C, vdd {corner['vdd']:g} V "
+                      f"and vdd2 {corner['params']['vdd2']:g} V, {corner.get('res', 'typical')} passives)"
+                      for corner in crossings)
+    stretch = pending.get(STRETCH_AT_CROSSING)
+    if stretch is None:
+        raise DatasheetError(f"signoff/pending has no row {STRETCH_AT_CROSSING}")
+    add(f"The specification's ranges also allow crossings that CI does not run ({STRESS_CONFIG}): {named}. "
+        "ff at 85 C with high supplies is CI's fifth corner, ff_hot_high. The crossing runs in "
+        "results/crossings.md were made before the redrawn core and the hv tank cascodes, so their figures are "
+        "not those of this circuit. Since then only the stress sweep (Absolute limits, above) and the model "
+        "bench at ff_wcs have been run at the crossings. signoff/pending holds the OIP3 stretch row at ff_wcs: "
+        f"{stretch}.")
     add("")
-    add(markdown_table(header, [[row[name] for name in header] for row in model_rows]))
-    add("")
-    short = [row["Crossing"] for row in model_rows if cell_value(row, "oip3_dbm (model)", crossings_path) < STRETCH_OIP3_DBM]
-    if short:
-        add(f"The OIP3 stretch row of {STRETCH_OIP3_DBM:g} dBm is missed at {', '.join(short)}, which "
-            "signoff/pending lists.")
-        add("")
 
     text.extend(integration_section(values_path.parent, corner_names, signoff_run, stress_text, stress_path, core))
 

@@ -392,3 +392,11 @@ def test_model_rows_read_both_benches_and_say_what_is_missing(tmp_path):
     rows = datasheet.model_table_rows(tmp_path, ["tt", "ss"])
     assert rows[0] == ("tt", "18.15", "18.20", "18.15", "0.07", "20.58", "21.09 / 23.95", "-2.93")
     assert rows[1][0] == "ss" and "no model run at ss code 7" in rows[1][-1]
+
+
+def test_rows_carry_the_codes_at_which_they_hold():
+    rows = {row.name: row for row in datasheet.read_rows()}
+    assert rows["oip3"].code == "7" and rows["compression"].code == "7"
+    assert rows["rollett_k"].code == "0, 7"
+    assert rows["step"].code == ""
+    assert rows["model_excess"].code == "7"

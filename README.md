@@ -65,11 +65,11 @@ the transistor figures of the extracted core beside the schematic.
 | Figure | Limit | tt | Worst corner | Bench | Source | Run |
 |---|---|---|---|---|---|---|
 | Gain at code 7 | at least 12 dB | 19.30 dB | 15.55 dB (ss_hot) | sparams | extracted core | A |
-| Compression at 3 dBm, DS on | at most 0.6 dB | 0.004 dB | 0.162 dB (ss_hot) | compress | extracted core | A |
-| DS benefit | at least 0.3 dB at tt | 0.437 dB | | compress | extracted core | A |
-| OIP3, least single-point intercept from -20 to 0 dBm a tone | at least 15 dBm (stretch 18 dBm) | 18.15 dBm | 15.21 dBm (ss_hot) | model | model | A |
-| Model against transistors, gain at 3 dBm | at most 0.25 dB | 0.019 dB | 0.059 dB (ss) | model | model and extracted core | A |
-| Model over the transistors' two-tone intercept at -20 and 0 dBm a tone (the project's own row) | at most 0.5 dB | -2.93 dB | -0.67 dB (ff_hot_high) | twotone_check | model and extracted core | A |
+| Compression at 3 dBm, DS on, code 7 | at most 0.6 dB | 0.004 dB | 0.162 dB (ss_hot) | compress | extracted core | A |
+| DS benefit, code 7 | at least 0.3 dB at tt | 0.437 dB | | compress | extracted core | A |
+| OIP3, code 7, least single-point intercept from -20 to 0 dBm a tone | at least 15 dBm (stretch 18 dBm) | 18.15 dBm | 15.21 dBm (ss_hot) | model | model | A |
+| Model against transistors, gain at 3 dBm, code 7 | at most 0.25 dB | 0.019 dB | 0.059 dB (ss) | model | model and extracted core | A |
+| Model over the transistors' two-tone intercept at -20 and 0 dBm a tone, code 7 (the project's own row) | at most 0.5 dB | -2.93 dB | -0.67 dB (ff_hot_high) | twotone_check | model and extracted core | A |
 | Every gain step | 1.6 to 2.4 dB | 1.91 to 2.05 dB | 1.83 dB (ss_hot) | steps | extracted core | A |
 | Largest step sigma, 30 samples | at most 0.1 dB | 0.015 dB (step 1) | | steps | extracted core | A |
 | Balance sigma at code 7, 30 samples | | 0.024 dB, 0.123 degrees | | steps | extracted core | C |
@@ -79,7 +79,12 @@ the transistor figures of the extracted core beside the schematic.
 | Bias settling after the supplies | at most 10 us | 0.60 us | 0.86 us (ss_hot) | powerup | extracted core | A |
 | S22 at code 7 (stretch) | at most -10 dB | -4.13 dB | -3.09 dB (ff_hot_high) | sparams | extracted core | A |
 | Core mode conversion at 2.44 GHz | at most 0.3% | 0.021% | 0.023% (ss_hot) | mode_conversion | extracted core | B |
-| Transistors' least two-tone intercept, -20 to 0 dBm a tone | | 21.09 dBm | 18.06 dBm (ss_hot, at 0 dBm a tone) | twotone | extracted core | D |
+| Transistors' least two-tone intercept, -20 to 0 dBm a tone, code 7 | | 21.09 dBm | 18.06 dBm (ss_hot, at 0 dBm a tone) | twotone | extracted core | D |
+
+Compression and OIP3 are held at code 7. Below it the gain stage takes a
+larger input for the same output, so the compression at 3 dBm out grows and
+the intercept falls as the code falls, and at code 0 at ss_hot both fail the
+limits that hold at code 7.
 
 Compression is the magnitude of the gain change from each mode's own
 small-drive gain to 3 dBm delivered, so the figures at tt, ss and ff are in
