@@ -788,7 +788,9 @@ def write(args):
     add(f"![Compression against output power]({plots.NAMES['compression']})")
     add("")
     add(f"gm1 of the main device, the auxiliary device and their sum against the gate swing, from a DC sweep "
-        f"of one side of the output core at {Path(args.gm1).parent.name}. The record says: {gm1_run}.")
+        f"of one side of the output core at {Path(args.gm1).parent.name}. The drain follows the AC run's load line "
+        f"in antiphase to the gate, so at the largest swings it falls so low that the current drops with it and "
+        f"gm1 turns negative. The record says: {gm1_run}.")
     add("")
     add(f"![gm1 against gate swing]({plots.NAMES['gm1']})")
     add("")
