@@ -121,8 +121,7 @@ def read_rows(limits=LIMITS, config=CONFIG):
     for path, own in ((limits, False), (config, True)):
         for spec in tomllib.loads(Path(path).read_text()).get("spec", []):
             about = spec.get("about", spec["name"]) + (" (the project's own row)" if own else "")
-            codes = spec.get("at", {}).get("code", ())
-            codes = tuple(codes) if isinstance(codes, list) else (codes,) if isinstance(codes, int) else ()
+            codes = tuple(sorted(configuration.row_codes(spec) or ()))
             rows.append(Row(spec["name"], about, spec.get("min"), spec.get("max"),
                             spec.get("unit", ""), spec["figure"].split(".")[0], spec.get("stretch", False), codes))
     return rows
@@ -740,14 +739,12 @@ def write(args):
 
     add("## Linearity model")
     add("")
-    add(f"OIP3 is signed at code 7 with DS on, on the describing-function model, whose stages' third-order "
-        f"products are added in "
-        f"magnitude, so it credits no cancellation between the gain stage and the core. The knee chain and the "
-        f"exact Fourier chain are bounded alike and the lower is the figure. The whole chain, which credits the "
-        f"cancellation, is given for reference. The excess is the model over the transistors' two-tone intercept "
-        f"at -20 and 0 dBm a tone at code 7 (bench twotone_check, the project's own row at most 0.5 dB). All from "
-        f"the same "
-        f"run ({signoff_run}).")
+    add("OIP3 is signed at code 7 with DS on, on the describing-function model, whose stages' third-order "
+        "products are added in magnitude, so it credits no cancellation between the gain stage and the core. The "
+        "knee chain and the exact Fourier chain are bounded alike and the lower is the figure. The whole chain, "
+        "which credits the cancellation, is given for reference. The excess is the model over the transistors' "
+        "two-tone intercept at -20 and 0 dBm a tone at code 7 (bench twotone_check, the project's own row at most "
+        f"0.5 dB). All from the same run ({signoff_run}).")
     add("")
     add(markdown_table(("Corner", *MODEL_COLUMNS), model_table_rows(values_path.parent, corner_names)))
     add("")
